@@ -1,0 +1,42 @@
+# ------------------------------------------------------------
+# Makefile  build and test targets for cuarta-flash
+# ------------------------------------------------------------
+
+PYTHON  ?= python3
+NGSPICE ?= ngspice
+
+BUILD   := build
+ENCODER := $(BUILD)/encoder
+
+ENCODER_SOURCES := rtl/cuarta_encoder_cosim.sv rtl/cuarta_encoder.sv
+
+.PHONY: all encoder test clean
+
+all: encoder
+
+# ------------------------------------------------------------
+# Encoder for d_cosim
+# ------------------------------------------------------------
+
+# vlnggen names its library after the first source ending in .v, so the
+# wrapper is copied under that name. ngspice exits 0 even when Verilator
+# fails, so the library itself is checked.
+encoder: $(ENCODER)/cuarta_encoder_cosim.so
+
+$(ENCODER)/cuarta_encoder_cosim.so: $(ENCODER_SOURCES)
+	rm -rf $(ENCODER)
+	mkdir -p $(ENCODER)
+	cp rtl/cuarta_encoder_cosim.sv $(ENCODER)/cuarta_encoder_cosim.v
+	cd $(ENCODER) && $(NGSPICE) vlnggen -- -Wall --top-module cuarta_encoder_cosim \
+	    cuarta_encoder_cosim.v $(CURDIR)/rtl/cuarta_encoder.sv > vlnggen.log 2>&1
+	@test -f $@ || { cat $(ENCODER)/vlnggen.log; echo "no $@ built"; exit 1; }
+
+# ------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------
+
+test: encoder
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD)/encoder

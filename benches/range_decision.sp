@@ -1,0 +1,87 @@
+range decision against the deadline at 15 mV overdrive
+
+* ------------------------------------------------------------
+* range_decision.sp  range decision margin to the deadline
+* ------------------------------------------------------------
+
+* Supplies and references
+vdd    vdd    0  {vdd}
+vss    vss    0  0
+vrp    vrefpd 0  1.3
+vrn    vrefnd 0  0.5
+rrp    vrefpd vrefp 5
+rrn    vrefnd vrefn 5
+
+* Input, one level a clock: 0, +390, +360, -390, -360 mV
+vinpd  vinpd  0  pwl(0 0.9 4.0n 0.9 4.1n 1.095 8.0n 1.095 8.1n 1.080 12.0n 1.080 12.1n 0.705
++                    16.0n 0.705 16.1n 0.720)
+vinnd  vinnd  0  pwl(0 0.9 4.0n 0.9 4.1n 0.705 8.0n 0.705 8.1n 0.720 12.0n 0.720 12.1n 1.095
++                    16.0n 1.095 16.1n 1.080)
+rinp   vinpd  vinp  50
+rinn   vinnd  vinn  50
+
+* Clock, rising at 5, 9, 13 and 17 ns
+vclkd  clkd   0  pulse(0 {vdd} 0.95n 100p 100p 1.9n 4n)
+rclkin clkd   clk   50
+
+* Trim code 8 on both comparators
+vt1    t1d    0  {vdd}
+vt0    t0d    0  0
+rtp3   t1d    tp3   1k
+rtp2   t0d    tp2   1k
+rtp1   t0d    tp1   1k
+rtp0   t0d    tp0   1k
+rtn3   t1d    tn3   1k
+rtn2   t0d    tn2   1k
+rtn1   t0d    tn1   1k
+rtn0   t0d    tn0   1k
+
+* Range path
+xlad   vrefp vrefn vss
++      g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16
++      g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31
++      w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16
++      w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 ladder
+xbias  vbn vdd vss bias
+xphase clk a_above a_below b_above b_below az smp rhold rclk lclk tmo phf phfb phr phrb full vdd vss phase_generator
+xrngp  vinp vinn w9 w22 w26 tp3 tp2 tp1 tp0 az smp rhold rclk vbn a_above a_below vdd vss range_comparator
+xrngn  vinn vinp w9 w22 w26 tn3 tn2 tn1 tn0 az smp rhold rclk vbn b_above b_below vdd vss range_comparator
+
+* Slice loads on the phases, as at the top level
+caz    az     0  120f
+csmp   smp    0  120f
+clclk  lclk   0  250f
+ctmo   tmo    0  80f
+cphf   phf    0  200f
+cphfb  phfb   0  200f
+cphr   phr    0  200f
+cphrb  phrb   0  200f
+
+.csparam half={vdd/2}
+.save v(a_above) v(a_below) v(b_above) v(b_below) v(xphase.deadline)
+.tran 5p 20n
+
+.control
+run
+* one decision a clock, each against the deadline of the same clock
+meas tran dl1  when v(xphase.deadline)=$&half rise=1 from=5n
+meas tran dl2  when v(xphase.deadline)=$&half rise=1 from=9n
+meas tran dl3  when v(xphase.deadline)=$&half rise=1 from=13n
+meas tran dl4  when v(xphase.deadline)=$&half rise=1 from=17n
+meas tran pa   when v(a_above)=$&half rise=1 from=5n
+meas tran pb   when v(a_below)=$&half rise=1 from=9n
+meas tran na   when v(b_above)=$&half rise=1 from=13n
+meas tran nb   when v(b_below)=$&half rise=1 from=17n
+let margins = vector(4)
+let margins[0] = (pa - dl1)*1e9
+let margins[1] = (pb - dl2)*1e9
+let margins[2] = (na - dl3)*1e9
+let margins[3] = (nb - dl4)*1e9
+let margin = vecmax(margins)
+echo "margin_positive_above_ns = $&margins[0]"
+echo "margin_positive_below_ns = $&margins[1]"
+echo "margin_negative_above_ns = $&margins[2]"
+echo "margin_negative_below_ns = $&margins[3]"
+echo "margin_ns = $&margin"
+.endc
+.end

@@ -1,0 +1,101 @@
+==============================
+Cuarta-flash design review
+==============================
+
+1 Result
+========
+
+The architecture plan was reviewed before any circuit was drawn, by reading and
+hand calculation only. Every finding below was a fault shown with a concrete
+failing case, and the plan was changed before the first cut. The table gives
+each finding with the test or run that now covers it. A second reading of the
+plan raised cases C1 to C3, which were run against the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Reference pins fed through 25 ohm into two 2 kohm strings in parallel
+       span 0.762 V, and comparator 15's full threshold crosses the +662.5 mV
+       step at low resistors and -40 C (-1.75 LSB).
+     - serious
+     - Two 4 kohm strings (2 kohm at the pins), reference source of at most
+       5 ohm, reference drop in the threshold budget.
+     - staircase bench prints ``pin_span_v``; rows function and error_full at
+       tt, ss and ff.
+   * - R2
+     - Full-range error taken from the bin centre, not the code, let a full
+       threshold move only 12.5 mV toward mid-scale before a real 1.5 LSB miss.
+     - serious
+     - Error from the code alone, (D - 15.5) x 50 mV. Full thresholds moved
+       25 mV away from zero on asymmetric taps of the full string.
+     - ``tests/test_staircase.py``: a 13 mV shift toward mid-scale reports
+       1.75 LSB on thresholds that are not moved and 1.25 LSB on the moved
+       ladder; rows error_full and function at every corner.
+   * - R3
+     - Core track switches closed 0.2 ns after the latch fired, so the latch
+       input collapsed or took the next sample's sign before a slow decision.
+     - serious
+     - Each slice tracks only after its own latch is done, or after a
+       timeout.
+     - decision bench, 5 mV samples each after full scale of the other sign,
+       ss at -40 and 125 C; row decision_time.
+   * - R4
+     - Range latch given 0.15 to 0.25 ns and a deadline from an inverter
+       chain, so at ss every range decision missed and all small inputs used
+       the full ladder.
+     - serious
+     - StrongARM sized for the range path. The deadline is the done signal of
+       a replica StrongARM fired with the range latches.
+     - project row range_decision, margin at 15 mV overdrive at most -0.1 ns
+       at tt, ss (-40 and 125 C) and ff.
+   * - R5
+     - No bench let a range decision miss the deadline, so a dead deadline or
+       a mutex that granted neither ladder passed every row.
+     - serious
+     - Deadline bench with the input on the range threshold found in the same
+       run.
+     - project row deadline, wrong_selections 0 at every corner.
+   * - R6
+     - Model agreement on 25 mV steps has 0.5 LSB resolution, equal to the
+       limit.
+     - serious
+     - Two interleaved 64-step staircases, 12.5 mV apart.
+     - not built yet; the agreement bench and row stand in the pending list.
+   * - R7
+     - The CI budget left out the trim ramps, the model searches and the
+       planted faults, about 860 CPU-minutes.
+     - serious
+     - Searches inside one transient or by bisection, both range comparators
+       in one deck, trim near its prediction only, faults counted.
+     - measured CPU times in the verification record.
+   * - C1
+     - A range decision one sample late, or sampler memory, passes the
+       staircase because only two steps use the other ladder and both give
+       correct codes. In use 0 mV then +787.5 mV would give code 23.
+     - serious
+     - The phase generator takes the range latches' dual-rail outputs, which
+       are both low in reset, so no decision of a previous sample is held.
+     - project row range_jump, a 16-sample sequence jumping between full
+       scale and small inputs, range and code of every sample, every corner.
+   * - C2
+     - With about 20 mV of imbalance the deadline replica's own latch offset
+       (sigma about 14 mV at its input) can cancel it, moving the deadline late.
+     - serious
+     - The replica is driven with 100 mV, about 7 sigma, and its added delay
+       comes from a following gate stage.
+     - project row deadline runs with 4 mismatch samples.
+   * - C3
+     - The decision bench order +5 mV after +FS and -5 mV after -FS left the
+       5 mV samples with no output edge, so the row timed full-scale
+       decisions.
+     - serious
+     - Order -FS, +5 mV, -FS and +FS, -5 mV, +FS, each 5 mV sample timed on
+       its own output edge, and a missing edge voids the run.
+     - decision bench.
