@@ -80,6 +80,7 @@ while step < 24
   else
     let low = middle
   end
+  destroy all
   let step = step + 1
 end
 let threshold = (low + high)/2

@@ -54,8 +54,8 @@ while sample < samples
   meas tran bit1 find v(code1) at=$&when
   meas tran bit0 find v(code0) at=$&when
   meas tran flag find v(range_full) at=$&when
-  let code = 16*(bit4 > half) + 8*(bit3 > half) + 4*(bit2 > half) + 2*(bit1 > half) + (bit0 > half)
-  let full = flag > half
+  let code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
+  let full = flag gt half
   let input = (inp - inn)*1000
   echo "$&sample $&input $&code $&full" >> sequence.rec
   let sample = sample + 1

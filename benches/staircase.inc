@@ -37,11 +37,17 @@ run
 * supply and reference currents over the converted steps
 let from = 1n + period
 let to = from + steps*period
-meas tran supply_a avg i(vdd) from=$&from to=$&to
-meas tran vrefp_a avg i(vrp) from=$&from to=$&to
-meas tran vrefn_a avg i(vrn) from=$&from to=$&to
+meas tran supply_out avg i(vdd) from=$&from to=$&to
+meas tran vrefp_out avg i(vrp) from=$&from to=$&to
+meas tran vrefn_out avg i(vrn) from=$&from to=$&to
 meas tran vrefp_v avg v(vrefp) from=$&from to=$&to
 meas tran vrefn_v avg v(vrefn) from=$&from to=$&to
+let supply_in = -supply_out
+let vrefp_in = -vrefp_out
+let vrefn_in = -vrefn_out
+echo "supply_a = $&supply_in"
+echo "vrefp_a = $&vrefp_in"
+echo "vrefn_a = $&vrefn_in"
 echo "supply_v = $&supply"
 
 * code of step k, out of the encoder half a period after the edge at which
@@ -56,8 +62,8 @@ while step < steps
   meas tran bit1 find v(code1) at=$&when
   meas tran bit0 find v(code0) at=$&when
   meas tran flag find v(range_full) at=$&when
-  let code = 16*(bit4 > half) + 8*(bit3 > half) + 4*(bit2 > half) + 2*(bit1 > half) + (bit0 > half)
-  let full = flag > half
+  let code = 16*(bit4 gt half) + 8*(bit3 gt half) + 4*(bit2 gt half) + 2*(bit1 gt half) + (bit0 gt half)
+  let full = flag gt half
   let input = (first + step*stepsize)*1000
   echo "$&step $&input $&code $&full" >> staircase.rec
   let step = step + 1

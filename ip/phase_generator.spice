@@ -137,12 +137,24 @@ xmx2    rgate_b gf    gr    vdd vss pg_nor2 wn=0.65 wp=2.0
 xflf    gf    gr    fgate_b phf0  vdd vss pg_filter
 xflr    gr    gf    rgate_b phr0  vdd vss pg_filter
 
-* ladder select drivers, opened directly by the falling clock
-xpf1    phf0  ck    phfb0 vdd vss pg_nand2 wn=1.3 wp=1.3
+* ladder select latches, open while the clock is high
+* A selection holds through the latch phase, since each slice keeps its
+* ladder until its own latch is done, and clears at the next rising edge.
+xlf0    phf0  phf0b vdd vss pg_inv
+xlf1    phf0  ck    sfb   vdd vss pg_nand2 wn=1.3 wp=1.3
+xlf2    phf0b ck    rfb   vdd vss pg_nand2 wn=1.3 wp=1.3
+xlf3    sfb   phfb0 phfq  vdd vss pg_nand2 wn=1.3 wp=1.3
+xlf4    rfb   phfq  phfb0 vdd vss pg_nand2 wn=1.3 wp=1.3
+xlr0    phr0  phr0b vdd vss pg_inv
+xlr1    phr0  ck    srb   vdd vss pg_nand2 wn=1.3 wp=1.3
+xlr2    phr0b ck    rrb   vdd vss pg_nand2 wn=1.3 wp=1.3
+xlr3    srb   phrb0 phrq  vdd vss pg_nand2 wn=1.3 wp=1.3
+xlr4    rrb   phrq  phrb0 vdd vss pg_nand2 wn=1.3 wp=1.3
+
+* ladder select drivers
 xpf2    phfb0 phf   vdd vss pg_inv wn=4.0  wp=8.0
 xpf4    phfb0 phfx  vdd vss pg_inv wn=1.3  wp=2.6
 xpf5    phfx  phfb  vdd vss pg_inv wn=4.0  wp=8.0
-xpr1    phr0  ck    phrb0 vdd vss pg_nand2 wn=1.3 wp=1.3
 xpr2    phrb0 phr   vdd vss pg_inv wn=4.0  wp=8.0
 xpr4    phrb0 phrx  vdd vss pg_inv wn=1.3  wp=2.6
 xpr5    phrx  phrb  vdd vss pg_inv wn=4.0  wp=8.0

@@ -253,6 +253,13 @@ def search(label, plans, header, netlist, vdd, folder):
     raise last
 
 
+def closest_code(found):
+    """Trim code whose threshold lies nearest the target."""
+    if not found:
+        raise MeasureError("no trim code measured")
+    return min(sorted(found), key=lambda k: abs(found[k] - TARGET_MV))
+
+
 def trim(header, netlist, corner_vdd, folder):
     trim_header = folder / "trim_header.spice"
     condition_header(header, trim_header, TRIM_TEMP, TRIM_VDD)
@@ -282,20 +289,20 @@ def trim(header, netlist, corner_vdd, folder):
         if not plan:
             break
         values = search(f"codes{round_number}", [
-            [(c, held, ramp(expected, 6, 1)) for c, _, held, expected in plan],
-            [(c, held, ramp(expected, 24, 2)) for c, _, held, expected in plan]],
+            [(c, held, ramp(expected, 16, 2)) for c, _, held, expected in plan],
+            [(c, held, ramp(expected, 40, 4)) for c, _, held, expected in plan]],
             trim_header, netlist, TRIM_VDD, folder)
         for (c, k, _, _), value in zip(plan, values):
             found[c][k] = value
         visit = {c: [] for c in COMPARATORS}
         for c in COMPARATORS:
-            best = min(found[c], key=lambda k: abs(found[c][k] - TARGET_MV))
+            best = closest_code(found[c])
             for k in (best - 1, best + 1):
                 if k in CODES and k not in found[c]:
                     side = found[c][best] - TARGET_MV
                     if (k - best) * side < 0 and abs(side) > STEP_MV / 2:
                         visit[c].append(k)
-    chosen = {c: min(found[c], key=lambda k: abs(found[c][k] - TARGET_MV)) for c in COMPARATORS}
+    chosen = {c: closest_code(found[c]) for c in COMPARATORS}
 
     # thresholds at the corner
     measured = dict(zip(COMPARATORS, search("corner", [
