@@ -43,8 +43,8 @@ xlad   vrefp vrefn vss
 +      w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 ladder
 xbias  vbn vdd vss bias
 xphase clk a_above a_below b_above b_below az smp rhold rclk lclk tmo phf phfb phr phrb full vdd vss phase_generator
-xrngp  vinp vinn w9 w22 w26 tp3 tp2 tp1 tp0 az smp rhold rclk vbn a_above a_below vdd vss range_comparator
-xrngn  vinn vinp w9 w22 w26 tn3 tn2 tn1 tn0 az smp rhold rclk vbn b_above b_below vdd vss range_comparator
+xrngp  vinp vinn g9 g22 g28 tp3 tp2 tp1 tp0 az smp rhold rclk vbn a_above a_below vdd vss range_comparator
+xrngn  vinn vinp g9 g22 g28 tn3 tn2 tn1 tn0 az smp rhold rclk vbn b_above b_below vdd vss range_comparator
 
 * Comparator 12, 425 mV on the full ladder and 200 mV on the reduced one,
 * so an input near 375 mV tells the ladders apart
@@ -62,7 +62,7 @@ cphr   phr    0  200f
 cphrb  phrb   0  200f
 
 .csparam half={vdd/2}
-.save v(a_above) v(a_below) v(phf) v(phr) v(full) v(q) v(clk)
+.save v(a_above) v(a_below) v(phf) v(phr) v(full) v(q) v(lclk)
 
 .control
 * threshold of the positive range comparator, by bisection on one clock
@@ -88,14 +88,15 @@ alterparam vdiff = $&threshold
 reset
 tran 5p 13.2n
 
-* each clock: full ladder in time, reduced ladder never, full flag and
-* slice decision at the next rising edge
+* each clock: full ladder on 0.3 ns before the core latch fires, reduced
+* ladder never, full flag and slice decision at the next rising edge
 let wrong = 0
 let cycle = 1
 while cycle < 3
   let rise = 1.0n + 4n*cycle
-  let late = rise + 1.7n
   let next = rise + 3.95n
+  meas tran fire when v(lclk)=$&half rise=1 from=$&rise
+  let late = fire - 0.3n
   meas tran fullladder find v(phf) at=$&late
   meas tran reduced max v(phr) from=$&rise to=$&next
   meas tran flag find v(full) at=$&next

@@ -20,12 +20,13 @@ vinnd  vinnd  0  pwl(0 0.50625 5.0n 0.50625 5.1n 1.29375 9.0n 1.29375 9.1n 0.897
 rinp   vinpd  vinp  50
 rinn   vinnd  vinn  50
 
-* Clock and range decisions, both inside the range window
+* Clock and range decisions, both inside the range window and held until
+* the next rising edge as the range latches hold them
 vclkd  clkd   0  pulse(0 {vdd} -0.05n 100p 100p 1.90n 4n)
 vabd   abd    0  0
 vbbd   bbd    0  0
-vald   ald    0  pulse(0 {vdd} 0.55n 100p 100p 1.35n 4n)
-vbld   bld    0  pulse(0 {vdd} 0.55n 100p 100p 1.35n 4n)
+vald   ald    0  pulse(0 {vdd} 0.55n 100p 100p 3.3n 4n)
+vbld   bld    0  pulse(0 {vdd} 0.55n 100p 100p 3.3n 4n)
 rclkin clkd   clk      50
 rab    abd    a_above  50
 rbb    bbd    b_above  50

@@ -44,8 +44,8 @@ xlad   vrefp vrefn vss
 +      w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 ladder
 xbias  vbn vdd vss bias
 xphase clk a_above a_below b_above b_below az smp rhold rclk lclk tmo phf phfb phr phrb full vdd vss phase_generator
-xrngp  vinp vinn w9 w22 w26 tp3 tp2 tp1 tp0 az smp rhold rclk vbn a_above a_below vdd vss range_comparator
-xrngn  vinn vinp w9 w22 w26 tn3 tn2 tn1 tn0 az smp rhold rclk vbn b_above b_below vdd vss range_comparator
+xrngp  vinp vinn g9 g22 g28 tp3 tp2 tp1 tp0 az smp rhold rclk vbn a_above a_below vdd vss range_comparator
+xrngn  vinn vinp g9 g22 g28 tn3 tn2 tn1 tn0 az smp rhold rclk vbn b_above b_below vdd vss range_comparator
 
 * Slice loads on the phases, as at the top level
 caz    az     0  120f

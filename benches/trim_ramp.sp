@@ -34,8 +34,8 @@ xladder vrefp vrefn vss
 + w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 ladder
 xbias  vbn vdd vss bias
 xphase clk a_above a_below b_above b_below az smp rhold rclk lclk tmo phf phfb phr phrb full vdd vss phase_generator
-xa     vinp vinn g9 g22 g26 ta3 ta2 ta1 ta0 az smp rhold rclk vbn a_above a_below vdd vss range_comparator
-xb     vinn vinp g9 g22 g26 tb3 tb2 tb1 tb0 az smp rhold rclk vbn b_above b_below vdd vss range_comparator
+xa     vinp vinn g9 g22 g28 ta3 ta2 ta1 ta0 az smp rhold rclk vbn a_above a_below vdd vss range_comparator
+xb     vinn vinp g9 g22 g28 tb3 tb2 tb1 tb0 az smp rhold rclk vbn b_above b_below vdd vss range_comparator
 
 .control
 set num_threads=1

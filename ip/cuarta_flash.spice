@@ -25,9 +25,9 @@ xbias   vbn vdd vss bias
 xphase  clk a_above a_below b_above b_below az smp rhold rclk lclk tmo
 + phf phfb phr phrb full vdd vss phase_generator
 
-xrangep vinp_b vinn_b w9 w22 w26 trim_pos3 trim_pos2 trim_pos1 trim_pos0
+xrangep vinp_b vinn_b g9 g22 g28 trim_pos3 trim_pos2 trim_pos1 trim_pos0
 + az_b smp_b rhold rclk vbn a_above a_below vdd vss range_comparator
-xrangen vinn_b vinp_b w9 w22 w26 trim_neg3 trim_neg2 trim_neg1 trim_neg0
+xrangen vinn_b vinp_b g9 g22 g28 trim_neg3 trim_neg2 trim_neg1 trim_neg0
 + az_b smp_b rhold rclk vbn b_above b_below vdd vss range_comparator
 
 * ------------------------------------------------------------
@@ -119,6 +119,5 @@ cw20 w20 vss 15f
 cw21 w21 vss 15f
 cw22 w22 vss 15f
 cw23 w23 vss 15f
-cw26 w26 vss 15f
 
 .ends cuarta_flash

@@ -83,7 +83,7 @@ xcn1    vrefn  vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcn2    vrefn  vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Range tap reservoirs
-* The range comparators hold their plates on g9, g22 and g26, which no core
+* The range comparators hold their plates on g9, g22 and g28, which no core
 * comparator uses. These caps take their charge at the hold edge, so that the
 * plates settle through the switches alone before the range latch fires.
 xcr9a   g9     vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 4 pF a tap against the other comparator's kick
@@ -94,8 +94,8 @@ xcr22a  g22    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcr22b  g22    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcr22c  g22    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcr22d  g22    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcr26a  g26    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcr26b  g26    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcr26c  g26    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcr26d  g26    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcr28a  g28    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcr28b  g28    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcr28c  g28    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcr28d  g28    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends ladder

@@ -34,27 +34,6 @@ xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} 
 xnc y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends pg_nor3
 
-* y = not (ck and (a or b or c))
-.subckt pg_aoi31 ck a b c y vdd vss wn=1.0 wp=1.5
-xpk y ck vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xpa y a m1 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.15} pd={2*wp+0.58} ps={wp+0.3}
-xpb m1 b m2 vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.15} as={wp*0.15} pd={wp+0.3} ps={wp+0.3}
-xpc m2 c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.15} as={wp*0.29} pd={wp+0.3} ps={2*wp+0.58}
-xnk y ck n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xna n1 a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xnb n1 b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xnc n1 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-.ends pg_aoi31
-
-.subckt pg_nand3 a b c y vdd vss wn=1.0 wp=1.0
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xna y a m1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.15} pd={2*wn+0.58} ps={wn+0.3}
-xnb m1 b m2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.15} pd={wn+0.3} ps={wn+0.3}
-xnc m2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.29} pd={wn+0.3} ps={2*wn+0.58}
-.ends pg_nand3
-
 * Long-channel inverter pair; about 50 ps a stage at tt
 .subckt pg_delay a y vdd vss l=0.5
 x1 a m vdd vss pg_inv wn=0.42 wp=0.84 l={l}
@@ -65,7 +44,7 @@ x2 m y vdd vss pg_inv wn=0.42 wp=0.84 l={l}
 * metastable mutex drives neither ladder. The release pull-down discharges the
 * output once its request is withdrawn, since the PMOS stops at a threshold.
 .subckt pg_filter own other release y vdd vss
-xp y other own vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp y other own vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xn y other vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr y release vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 .ends pg_filter
@@ -87,6 +66,10 @@ xd3     ck2   ck3   vdd vss pg_delay l=0.15
 xd4     ck3   ck4   vdd vss pg_delay l=0.15
 xd5     ck4   ck5   vdd vss pg_delay l=0.15
 xd6     ck5   ck6   vdd vss pg_delay l=0.15
+xd7     ck6   ck7   vdd vss pg_delay l=0.15
+xd8     ck7   ck8   vdd vss pg_delay l=0.15
+xd9     ck8   ck9   vdd vss pg_delay l=0.15
+xd10    ck9   ck10  vdd vss pg_delay l=0.15
 
 * track windows, closed at the sampling instant then the input gates
 xaz     ck    ck1   azb   vdd vss pg_nand2
@@ -96,24 +79,29 @@ xsm     ck    ck2   smpb  vdd vss pg_nand2
 xsmd    smpb  smp0  vdd vss pg_inv wn=1.3  wp=2.6
 xsmo    smp0  smp   vdd vss pg_inv wn=4.0  wp=8.0
 
-* range hold and range latch clock
+* range hold, and the range latch clock from the settled plates to the next
+* rising edge, so that decisions and deadline hold the selection until then
 xrh     ck    ck3   rholdb vdd vss pg_nand2
 xrho    rholdb rhold vdd vss pg_inv wn=1.3  wp=2.6
-xrc     ck    ck6   rclkb  vdd vss pg_nand2
+xrci    ck10  ck10b vdd vss pg_inv
+xrc     ck    ck10b rclk0  vdd vss pg_nand2
+xrcb    rclk0 rclkb vdd vss pg_inv wn=0.65 wp=1.3
 xrco    rclkb rclk  vdd vss pg_inv wn=1.3  wp=2.6
 
-* core latch clock, from 0.1 ns after clk falls to 0.3 ns after it rises
-xlc     ck1   ck3   lclk0 vdd vss pg_nand2
+* core latch clock, the delayed clock inverted
+* The core latches fire about 0.5 ns after clk falls, so that the ladder
+* selected late in the hold phase still settles on the preamplifiers at the
+* slow corner. They reset 0.5 ns after clk rises, after the sampling instant.
+xlc     ck6   lclk0 vdd vss pg_inv
 xlcb    lclk0 lclkb vdd vss pg_inv wn=1.3  wp=2.6
 xlco    lclkb lclk  vdd vss pg_inv wn=5.0  wp=10.0
 
-* track timeout about 1 ns into the latch phase
-xt1     lclk0 lt1   vdd vss pg_delay l=1.0
-xt2     lt1   lt2   vdd vss pg_delay l=1.0
-xt3     lt2   lt3   vdd vss pg_delay l=1.0
-xt4     lt3   lt4   vdd vss pg_delay l=1.0
-xt5     lt4   lt5   vdd vss pg_delay l=1.0
-xtn     lclk0 lt5   tmob  vdd vss pg_nand2
+* track timeout about 0.6 ns into the latch phase
+xt1     lclk0 lt1   vdd vss pg_delay l=0.25
+xt2     lt1   lt2   vdd vss pg_delay l=0.25
+xt3     lt2   lt3   vdd vss pg_delay l=0.25
+xt4     lt3   lt4   vdd vss pg_delay l=0.25
+xtn     lclk0 lt4   tmob  vdd vss pg_nand2
 xto     tmob  tmo   vdd vss pg_inv wn=1.3  wp=2.6
 
 * deadline replica
@@ -127,35 +115,25 @@ xr3     repn  vss   vss sky130_fd_pr__res_high_po w=0.35 l=30.9 ; 29 kohm
 xcrp    repp  vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5          ; 50 fF against latch kickback
 xcrn    repn  vss   sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* range requests, gated by the hold half of the clock
-xfg     ck    a_above b_above deadline fgate_b vdd vss pg_aoi31
-xrg     ck    a_below b_below rgate_b vdd vss pg_nand3
+* range requests
+xfg     a_above b_above deadline fgate_b vdd vss pg_nor3 wn=0.65 wp=2.0
+xrg     a_below b_below rgate_b vdd vss pg_nand2 wn=1.0 wp=1.0
 
 * NOR mutex between the two ladders
-xmx1    fgate_b gr    gf    vdd vss pg_nor2 wn=0.65 wp=2.0
-xmx2    rgate_b gf    gr    vdd vss pg_nor2 wn=0.65 wp=2.0
+xmx1    fgate_b gr    gf    vdd vss pg_nor2 wn=0.65 wp=3.0
+xmx2    rgate_b gf    gr    vdd vss pg_nor2 wn=0.65 wp=3.0
 xflf    gf    gr    fgate_b phf0  vdd vss pg_filter
 xflr    gr    gf    rgate_b phr0  vdd vss pg_filter
 
-* ladder select latches, open while the clock is high
-* A selection holds through the latch phase, since each slice keeps its
-* ladder until its own latch is done, and clears at the next rising edge.
-xlf0    phf0  phf0b vdd vss pg_inv
-xlf1    phf0  ck    sfb   vdd vss pg_nand2 wn=1.3 wp=1.3
-xlf2    phf0b ck    rfb   vdd vss pg_nand2 wn=1.3 wp=1.3
-xlf3    sfb   phfb0 phfq  vdd vss pg_nand2 wn=1.3 wp=1.3
-xlf4    rfb   phfq  phfb0 vdd vss pg_nand2 wn=1.3 wp=1.3
-xlr0    phr0  phr0b vdd vss pg_inv
-xlr1    phr0  ck    srb   vdd vss pg_nand2 wn=1.3 wp=1.3
-xlr2    phr0b ck    rrb   vdd vss pg_nand2 wn=1.3 wp=1.3
-xlr3    srb   phrb0 phrq  vdd vss pg_nand2 wn=1.3 wp=1.3
-xlr4    rrb   phrq  phrb0 vdd vss pg_nand2 wn=1.3 wp=1.3
+* ladder select, cleared with the range latch clock at the rising edge
+xpf1    phf0  rclk  phfb0 vdd vss pg_nand2 wn=2.0 wp=2.0
+xpr1    phr0  rclk  phrb0 vdd vss pg_nand2 wn=2.0 wp=2.0
 
 * ladder select drivers
-xpf2    phfb0 phf   vdd vss pg_inv wn=4.0  wp=8.0
+xpf2    phfb0 phf   vdd vss pg_inv wn=5.0  wp=10.0
 xpf4    phfb0 phfx  vdd vss pg_inv wn=1.3  wp=2.6
 xpf5    phfx  phfb  vdd vss pg_inv wn=4.0  wp=8.0
-xpr2    phrb0 phr   vdd vss pg_inv wn=4.0  wp=8.0
+xpr2    phrb0 phr   vdd vss pg_inv wn=5.0  wp=10.0
 xpr4    phrb0 phrx  vdd vss pg_inv wn=1.3  wp=2.6
 xpr5    phrx  phrb  vdd vss pg_inv wn=4.0  wp=8.0
 
