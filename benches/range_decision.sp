@@ -12,11 +12,15 @@ vrn    vrefnd 0  0.5
 rrp    vrefpd vrefp 5
 rrn    vrefnd vrefn 5
 
-* Input, one level a clock: 0, +390, +360, -390, -360 mV
-vinpd  vinpd  0  pwl(0 0.9 4.0n 0.9 4.1n 1.095 8.0n 1.095 8.1n 1.080 12.0n 1.080 12.1n 0.705
-+                    16.0n 0.705 16.1n 0.720)
-vinnd  vinnd  0  pwl(0 0.9 4.0n 0.9 4.1n 0.705 8.0n 0.705 8.1n 0.720 12.0n 0.720 12.1n 1.095
-+                    16.0n 1.095 16.1n 1.080)
+* Input, one level a clock: 0, then 15 mV above and below each threshold
+* found by the search below
+.param thrp=0.375 thrn=0.375 test=0
+vinpd  vinpd  0  pwl(0 {0.9+test/2} 4.0n {0.9+test/2} 4.1n {0.9+(thrp+0.015)/2} 8.0n {0.9+(thrp+0.015)/2}
++                    8.1n {0.9+(thrp-0.015)/2} 12.0n {0.9+(thrp-0.015)/2} 12.1n {0.9-(thrn+0.015)/2}
++                    16.0n {0.9-(thrn+0.015)/2} 16.1n {0.9-(thrn-0.015)/2})
+vinnd  vinnd  0  pwl(0 {0.9-test/2} 4.0n {0.9-test/2} 4.1n {0.9-(thrp+0.015)/2} 8.0n {0.9-(thrp+0.015)/2}
++                    8.1n {0.9-(thrp-0.015)/2} 12.0n {0.9-(thrp-0.015)/2} 12.1n {0.9+(thrn+0.015)/2}
++                    16.0n {0.9+(thrn+0.015)/2} 16.1n {0.9+(thrn-0.015)/2})
 rinp   vinpd  vinp  50
 rinn   vinnd  vinn  50
 
@@ -59,10 +63,46 @@ cphrb  phrb   0  200f
 
 .csparam half={vdd/2}
 .save v(a_above) v(a_below) v(b_above) v(b_below) v(xphase.deadline)
-.tran 5p 20n
 
 .control
-run
+* thresholds of both range comparators, by bisection on the first clock
+let sign = 1
+while sign > -2
+  let low  = 0.30
+  let high = 0.45
+  let step = 0
+  while step < 16
+    let middle = (low + high)/2
+    let level = sign*middle
+    alterparam test = $&level
+    reset
+    tran 10p 2.9n
+    if sign > 0
+      meas tran above find v(a_above) at=2.8n
+    else
+      meas tran above find v(b_above) at=2.8n
+    end
+    if above > half
+      let high = middle
+    else
+      let low = middle
+    end
+    destroy all
+    let step = step + 1
+  end
+  if sign > 0
+    let positive = (low + high)/2
+  else
+    let negative = (low + high)/2
+  end
+  let sign = sign - 2
+end
+alterparam thrp = $&positive
+alterparam thrn = $&negative
+alterparam test = 0
+reset
+tran 5p 20n
+
 * one decision a clock, each against the deadline of the same clock
 meas tran dl1  when v(xphase.deadline)=$&half rise=1 from=5n
 meas tran dl2  when v(xphase.deadline)=$&half rise=1 from=9n
@@ -72,16 +112,19 @@ meas tran pa   when v(a_above)=$&half rise=1 from=5n
 meas tran pb   when v(a_below)=$&half rise=1 from=9n
 meas tran na   when v(b_above)=$&half rise=1 from=13n
 meas tran nb   when v(b_below)=$&half rise=1 from=17n
-let margins = vector(4)
-let margins[0] = (pa - dl1)*1e9
-let margins[1] = (pb - dl2)*1e9
-let margins[2] = (na - dl3)*1e9
-let margins[3] = (nb - dl4)*1e9
-let margin = vecmax(margins)
-echo "margin_positive_above_ns = $&margins[0]"
-echo "margin_positive_below_ns = $&margins[1]"
-echo "margin_negative_above_ns = $&margins[2]"
-echo "margin_negative_below_ns = $&margins[3]"
+let above_positive = (pa - dl1)*1e9
+let below_positive = (pb - dl2)*1e9
+let above_negative = (na - dl3)*1e9
+let below_negative = (nb - dl4)*1e9
+let margin = max(max(above_positive, below_positive), max(above_negative, below_negative))
+echo "margin_positive_above_ns = $&above_positive"
+echo "margin_positive_below_ns = $&below_positive"
+echo "margin_negative_above_ns = $&above_negative"
+echo "margin_negative_below_ns = $&below_negative"
+let positive_mv = positive*1000
+let negative_mv = negative*1000
+echo "threshold_positive_mv = $&positive_mv"
+echo "threshold_negative_mv = $&negative_mv"
 echo "margin_ns = $&margin"
 .endc
 .end

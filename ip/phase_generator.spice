@@ -79,14 +79,16 @@ xsm     ck    ck2   smpb  vdd vss pg_nand2
 xsmd    smpb  smp0  vdd vss pg_inv wn=1.3  wp=2.6
 xsmo    smp0  smp   vdd vss pg_inv wn=4.0  wp=8.0
 
-* range hold, and the range latch clock from the settled plates to the next
-* rising edge, so that decisions and deadline hold the selection until then
+* range hold and range latch clock, and the ladder selection window
+* The selection window opens with the range latch clock and stays open to the
+* next rising clock edge, so a ladder chosen in the hold phase stays on
+* through the core latch decisions after the range latches have reset.
 xrh     ck    ck3   rholdb vdd vss pg_nand2
 xrho    rholdb rhold vdd vss pg_inv wn=1.3  wp=2.6
-xrci    ck10  ck10b vdd vss pg_inv
-xrc     ck    ck10b rclk0  vdd vss pg_nand2
-xrcb    rclk0 rclkb vdd vss pg_inv wn=0.65 wp=1.3
+xrc     ck    ck10  rclkb  vdd vss pg_nand2
 xrco    rclkb rclk  vdd vss pg_inv wn=1.3  wp=2.6
+xrci    ck10  ck10b vdd vss pg_inv
+xsel    ck    ck10b select vdd vss pg_nand2
 
 * core latch clock, the delayed clock inverted
 * The core latches fire about 0.5 ns after clk falls, so that the ladder
@@ -104,9 +106,11 @@ xt4     lt3   lt4   vdd vss pg_delay l=0.25
 xtn     lclk0 lt4   tmob  vdd vss pg_nand2
 xto     tmob  tmo   vdd vss pg_inv wn=1.3  wp=2.6
 
-* deadline replica
+* deadline replica, delayed on its rising edge only
 xrep    repp  repn  rclk  rep_dp rep_dn rep_q rep_done vdd vss strongarm
-xdl1    rep_done deadline vdd vss pg_delay l=0.35
+xdl1    rep_done dl1 vdd vss pg_delay l=0.25
+xdl2    rep_done dl1 deadline_b vdd vss pg_nand2
+xdl3    deadline_b deadline vdd vss pg_inv
 
 * replica imbalance, 100 mV at about the range preamp output level
 xr1     vdd   repp  vss sky130_fd_pr__res_high_po w=0.35 l=9.5  ; 9 kohm, sets 1.40 V at 1.8 V
@@ -125,9 +129,15 @@ xmx2    rgate_b gf    gr    vdd vss pg_nor2 wn=0.65 wp=3.0
 xflf    gf    gr    fgate_b phf0  vdd vss pg_filter
 xflr    gr    gf    rgate_b phr0  vdd vss pg_filter
 
-* ladder select, cleared with the range latch clock at the rising edge
-xpf1    phf0  rclk  phfb0 vdd vss pg_nand2 wn=2.0 wp=2.0
-xpr1    phr0  rclk  phrb0 vdd vss pg_nand2 wn=2.0 wp=2.0
+* ladder select, held in the selection window
+xpf0    phf0  phf0b vdd vss pg_inv
+xpfh    phf0b fhold_b phfh vdd vss pg_nand2 wn=1.3 wp=1.3
+xpft    phfh  select fhold_b vdd vss pg_nand2
+xpf1    phfh  phfb0 vdd vss pg_inv wn=1.3 wp=2.6
+xpr0    phr0  phr0b vdd vss pg_inv
+xprh    phr0b rhold_b phrh vdd vss pg_nand2 wn=1.3 wp=1.3
+xprt    phrh  select rhold_b vdd vss pg_nand2
+xpr1    phrh  phrb0 vdd vss pg_inv wn=1.3 wp=2.6
 
 * ladder select drivers
 xpf2    phfb0 phf   vdd vss pg_inv wn=5.0  wp=10.0

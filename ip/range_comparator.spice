@@ -94,8 +94,8 @@ xcn14 gn pn sky130_fd_pr__cap_mim_m3_1 w=1.82 l=1.82
 xcn15 gn pn sky130_fd_pr__cap_mim_m3_1 w=1.82 l=1.82
 
 * Preamplifier
-xazp  gp    azb   outp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xazn  gn    azb   outn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xazp  gp    azb   outp vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; clears a full-scale step by the sampling instant at ss
+xazn  gn    azb   outn vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmp   outp  gp    tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; gain about 5 with the loads
 xmn   outn  gn    tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrlp  vdd   outp  vss sky130_fd_pr__res_high_po w=0.69 l=7.55      ; 4 kohm, outputs near 1.4 V
