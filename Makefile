@@ -10,9 +10,9 @@ ENCODER := $(BUILD)/encoder
 
 ENCODER_SOURCES := rtl/cuarta_encoder_cosim.sv rtl/cuarta_encoder.sv
 
-.PHONY: all encoder test clean
+.PHONY: all encoder converter sweeps test clean
 
-all: encoder
+all: converter
 
 # ------------------------------------------------------------
 # Encoder for d_cosim
@@ -30,6 +30,28 @@ $(ENCODER)/cuarta_encoder_cosim.so: $(ENCODER_SOURCES)
 	cd $(ENCODER) && $(NGSPICE) vlnggen -- -Wall --top-module cuarta_encoder_cosim \
 	    cuarta_encoder_cosim.v $(CURDIR)/rtl/cuarta_encoder.sv > vlnggen.log 2>&1
 	@test -f $@ || { cat $(ENCODER)/vlnggen.log; echo "no $@ built"; exit 1; }
+
+# ------------------------------------------------------------
+# Converter at typical
+# ------------------------------------------------------------
+
+STAIRCASE_RUN := $(BUILD)/signoff/cuarta_flash.sim.staircase/spec/staircase/tt
+
+converter: encoder
+	signoff sim signoff/cuarta_flash.toml staircase --corner tt
+	$(PYTHON) tools/plot_staircase.py $(STAIRCASE_RUN)/staircase.rec $(BUILD)/staircase_tt.png \
+	    --title "Staircase at tt, 250 MS/s, schematic"
+
+# ------------------------------------------------------------
+# Longer runs, outside CI
+# ------------------------------------------------------------
+
+# The whole converter at the crossings that the ranges allow, recorded in
+# the verification record.
+sweeps: encoder
+	signoff sim signoff/cuarta_flash.toml staircase --corner ss --at temp=125
+	signoff sim signoff/cuarta_flash.toml staircase --corner ff --at temp=-40
+	signoff sim signoff/cuarta_flash.toml offset --corner tt --samples 300
 
 # ------------------------------------------------------------
 # Tests

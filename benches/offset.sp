@@ -21,13 +21,13 @@ vinnd  vinnd  0  {0.9-vd/2}
 rinp   vinpd  vinp  50
 rinn   vinnd  vinn  50
 
-* One conversion, 50 % points of the lead's timing table shifted by -2 ns
+* One conversion, clock phases shifted by -2 ns from a 250 MS/s cycle
 * The track timeout is high from the start so the slice tracks before its first decision.
 vazd   azd    0  pwl(0 {vdd} 2.05n {vdd} 2.15n 0)
 vsmpd  smpd   0  pwl(0 {vdd} 2.15n {vdd} 2.25n 0)
 vtmod  tmod   0  pwl(0 {vdd} 2.25n {vdd} 2.35n 0)
-vphrd  phrd   0  pwl(0 0 2.70n 0 2.80n {vdd} 3.95n {vdd} 4.05n 0)
-vphrbd phrbd  0  pwl(0 {vdd} 2.70n {vdd} 2.80n 0 3.95n 0 4.05n {vdd})
+vphrd  phrd   0  pwl(0 0 2.70n 0 2.80n {vdd})
+vphrbd phrbd  0  pwl(0 {vdd} 2.70n {vdd} 2.80n 0)
 vlckd  lclkd  0  pwl(0 0 4.05n 0 4.15n {vdd})
 vphfd  phfd   0  0
 vphfbd phfbd  0  {vdd}
