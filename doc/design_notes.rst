@@ -60,3 +60,55 @@ ladder switches on through its own latch decision and releases them when it
 starts tracking, two gate delays before its input gates close. The phase
 generator holds the ladder selection in a latch until the next rising clock
 edge.
+
+7 Range comparator memory at the slow corner
+============================================
+
+With 1 um auto-zero switches the range comparator kept enough of a previous
+sample of the other sign to decide a sample 15 mV beyond its threshold wrongly
+at ss and -40 C (range_decision bench, input +362.8 mV then -392.8 mV). Its
+auto-zero switches are now 5 um wide, as in the core preamplifier, and the row
+is met with 0.31 ns of margin at ss.
+
+8 Range threshold offset and trim range
+=======================================
+
+Sampling the range taps once a clock loads them like a switched-capacitor
+resistor of about 16 kohm toward the input common mode, and the plates were
+not settled when the range latch first fired 0.2 ns after the hold switches
+closed. Together this put the untrimmed threshold about 30 mV low, so the trim
+needed its last code. The range comparators now hold on full-string taps that
+no core comparator uses (G_9, G_22 and G_28) with 4 pF reservoirs, the range
+latch fires about 0.45 ns after the hold switches close, and the trim units
+switch between G_22 and G_28. The trim step is therefore 9.4 mV, and code 8
+gives 370 mV at tt before trim.
+
+9 Timeout delay at the cold corner
+==================================
+
+The track timeout came from long-channel (L = 1 um) inverters, which were
+three times slower at ss and -40 C than at tt, so the timeout fell after the
+next sampling instant. It now comes from short-channel stages and arrives
+0.55 ns (tt) to 0.73 ns (ss) after the core latch fires.
+
+10 Ladder window at the slow corner
+===================================
+
+The range path from the clock edge to a ladder selection takes 1.8 ns at tt
+and 2.4 ns at ss. With the core latches fired 0.1 ns after the falling clock
+edge the selected ladder would not have reached the preamplifiers at ss. The
+core latches now fire 0.5 ns (tt) to 1.0 ns (ss) after the falling edge, and
+the ladder selection is held in a latch after the mutex until the next rising
+edge. A first version held the range latches themselves through the track
+phase instead. Their reset then kicked the range preamplifier just before its
+auto-zero opened, and the previous selection glitched onto the ladder lines
+when the selection window opened, so it was replaced.
+
+11 Deadline bench left the range latch decided
+==============================================
+
+The first deadline bench found the range threshold on the first clock and
+checked the following ones, whose history differs, so the latch decided below
+before the deadline and the bench counted the correct reduced selection as
+wrong. The search now runs on the checked clock, and the selection is judged
+against the range latch's state at the deadline.
