@@ -61,7 +61,8 @@ plan raised cases C1 to C3, which were run against the first cut.
      - serious
      - Deadline bench with the input on the range threshold found in the same
        run.
-     - project row deadline, wrong_selections 0 at every corner.
+     - project row deadline, wrong_selections 0 at every corner, judged
+       against the range latch's state at the deadline.
    * - R6
      - Model agreement on 25 mV steps has 0.5 LSB resolution, equal to the
        limit.
@@ -88,9 +89,10 @@ plan raised cases C1 to C3, which were run against the first cut.
      - With about 20 mV of imbalance the deadline replica's own latch offset
        (sigma about 14 mV at its input) can cancel it, moving the deadline late.
      - serious
-     - The replica is driven with 100 mV, about 7 sigma, and its added delay
-       comes from a following gate stage.
-     - project row deadline runs with 4 mismatch samples.
+     - The replica is driven with 100 mV, about 7 times the latch offset
+       sigma that the review estimated, and its added delay comes from a
+       following gate stage that delays only its rising edge.
+     - project row deadline, 4 mismatch samples at tt, ss and ff.
    * - C3
      - The decision bench order +5 mV after +FS and -5 mV after -FS left the
        5 mV samples with no output edge, so the row timed full-scale

@@ -122,9 +122,10 @@ cause has not been traced yet.
 The deadline bench places the input on the positive range threshold found by
 bisection in the same run, and judges the ladder selection against the range
 latch's state at the deadline. In the design runs the latch was still
-undecided at the deadline in 2 of the 4 samples at tt and in none at ff, where
-it resolves the residual imbalance left by the simulator's tolerances before
-the deadline. In those samples the bench checks the decided case instead.
+undecided at the deadline in all 4 samples at ss, in 2 of 4 at tt and in none
+at ff, where it resolves the residual imbalance left by the simulator's
+tolerances before the deadline. In those samples the bench checks the decided
+case instead, so the deadline path itself is exercised at ss and tt only.
 
 3 CPU time
 ==========
