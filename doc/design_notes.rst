@@ -97,7 +97,7 @@ next sampling instant. It now comes from short-channel stages and arrives
 The range path from the clock edge to a ladder selection takes 1.8 ns at tt
 and 2.4 ns at ss. With the core latches fired 0.1 ns after the falling clock
 edge the selected ladder would not have reached the preamplifiers at ss. The
-core latches now fire 0.5 ns (tt) to 1.0 ns (ss) after the falling edge, and
+core latches now fire 0.75 ns (tt) to 1.0 ns (ss) after the falling edge, and
 the ladder selection is held in a latch after the mutex until the next rising
 edge. A first version held the range latches themselves through the track
 phase instead. Their reset then kicked the range preamplifier just before its

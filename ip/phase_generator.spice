@@ -72,11 +72,11 @@ xd9     ck8   ck9   vdd vss pg_delay l=0.15
 xd10    ck9   ck10  vdd vss pg_delay l=0.15
 
 * track windows, closed at the sampling instant then the input gates
-xaz     ck    ck1   azb   vdd vss pg_nand2
-xazd    azb   az0   vdd vss pg_inv wn=1.3  wp=2.6
+xaz     ck    ck1   az1   vdd vss pg_nand2
+xazd    az1   az0   vdd vss pg_inv wn=1.3  wp=2.6
 xazo    az0   az    vdd vss pg_inv wn=4.0  wp=8.0
-xsm     ck    ck2   smpb  vdd vss pg_nand2
-xsmd    smpb  smp0  vdd vss pg_inv wn=1.3  wp=2.6
+xsm     ck    ck2   smp1  vdd vss pg_nand2
+xsmd    smp1  smp0  vdd vss pg_inv wn=1.3  wp=2.6
 xsmo    smp0  smp   vdd vss pg_inv wn=4.0  wp=8.0
 
 * range hold and range latch clock, and the ladder selection window
@@ -91,9 +91,10 @@ xrci    ck10  ck10b vdd vss pg_inv
 xsel    ck    ck10b select vdd vss pg_nand2
 
 * core latch clock, the delayed clock inverted
-* The core latches fire about 0.5 ns after clk falls, so that the ladder
-* selected late in the hold phase still settles on the preamplifiers at the
-* slow corner. They reset 0.5 ns after clk rises, after the sampling instant.
+* The core latches fire about 0.75 ns after clk falls (1 ns at ss), so that
+* the ladder selected late in the hold phase still settles on the
+* preamplifiers at the slow corner. They reset as long after clk rises, after
+* the sampling instant.
 xlc     ck6   lclk0 vdd vss pg_inv
 xlcb    lclk0 lclkb vdd vss pg_inv wn=1.3  wp=2.6
 xlco    lclkb lclk  vdd vss pg_inv wn=5.0  wp=10.0
@@ -131,12 +132,12 @@ xflr    gr    gf    rgate_b phr0  vdd vss pg_filter
 
 * ladder select, held in the selection window
 xpf0    phf0  phf0b vdd vss pg_inv
-xpfh    phf0b fhold_b phfh vdd vss pg_nand2 wn=1.3 wp=1.3
-xpft    phfh  select fhold_b vdd vss pg_nand2
+xpfh    phf0b fkeep_b phfh vdd vss pg_nand2 wn=1.3 wp=1.3
+xpft    phfh  select fkeep_b vdd vss pg_nand2
 xpf1    phfh  phfb0 vdd vss pg_inv wn=1.3 wp=2.6
 xpr0    phr0  phr0b vdd vss pg_inv
-xprh    phr0b rhold_b phrh vdd vss pg_nand2 wn=1.3 wp=1.3
-xprt    phrh  select rhold_b vdd vss pg_nand2
+xprh    phr0b rkeep_b phrh vdd vss pg_nand2 wn=1.3 wp=1.3
+xprt    phrh  select rkeep_b vdd vss pg_nand2
 xpr1    phrh  phrb0 vdd vss pg_inv wn=1.3 wp=2.6
 
 * ladder select drivers
