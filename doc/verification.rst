@@ -9,9 +9,10 @@ Every figure below comes from the schematic netlists of the blocks (no layout is
 drawn yet), simulated in ngspice 45 with the sky130A models through
 ``signoff``. Two kinds of run made them:
 
-* CI run: ``bash .ci/run`` in a clean clone of commit 2683819 with an empty HOME,
+* CI run: ``bash .ci/run`` in a clean clone of commit 284d79e with an empty HOME,
   on 2026-12-22, which ran ``signoff run signoff/cuarta_flash.toml`` whole and
-  ended in SIGNOFF OPEN.
+  ended in SIGNOFF OPEN. An earlier CI run of commit 2683819 gave the same
+  figures for every row both ran.
 * Design runs: ``signoff sim signoff/cuarta_flash.toml BENCH --corner C`` on the
   same day, on the commit named in each row.
 
@@ -93,7 +94,7 @@ figure over the corners and samples that the row names.
      - 0
      - 0
      - tt, ss, ff, 4 samples each
-     - design runs of the bench that checks the latch state, schematic
+     - CI run, schematic
    * - range_jump
      - 0 samples
      - 0
@@ -177,5 +178,5 @@ Each ngspice run uses one thread. The times below are the user time of one
      -
      - about 186
 
-The whole CI run of commit 2683819 took 28.4 minutes on 8 cores, with 155
+The whole CI run of commit 284d79e took 24.7 minutes on 8 cores, with 173
 CPU-minutes of user time, which includes the build and the unit tests.

@@ -26,7 +26,7 @@ vinp, vinn ──┬────────────────────
 ## 2 Results
 
 The figures below come from the schematic netlists of every block (the core slice is not drawn yet), in the clean-clone
-CI run of commit 2683819 on 2026-12-22 (`signoff run signoff/cuarta_flash.toml`), except where the last column says
+CI run of commit 284d79e on 2026-12-22 (`signoff run signoff/cuarta_flash.toml`), except where the last column says
 otherwise. The verification record in doc/ gives every row, the runs behind it and the CPU time of each bench.
 
 | Figure | Limit | Result | Corners | Source |
@@ -39,7 +39,7 @@ otherwise. The verification record in doc/ gives every row, the runs behind it a
 | Core input-referred offset sigma, untrimmed | 8 mV | 2.74 mV | tt, 30 samples | schematic, CI run |
 | Range thresholds after trim | 355 to 395 mV | 369.9 to 383.9 mV | tt, ss, ff, 4 samples | schematic, CI run |
 | Range decision at 15 mV against the deadline | -0.1 ns | -0.19 ns | tt, ss (-40, 125 C), ff | schematic, CI run |
-| Wrong ladder selections, input on the range threshold | 0 | 0 | tt, ss, ff, 4 samples | schematic, design runs |
+| Wrong ladder selections, input on the range threshold | 0 | 0 | tt, ss, ff, 4 samples | schematic, CI run |
 | Range-jump sequence, wrong range or code | 0 | 0 | tt, ss, ff | schematic, CI run |
 | Reference span at the pins, 5 ohm sources | | 0.796 V | tt, ss, ff | schematic, CI run |
 | Staircase at 400 MS/s (stretch) | 0 | 7 steps | tt | schematic, CI run |
@@ -59,7 +59,8 @@ the list in `signoff/pending`, which CI prints.
 | `make test` | builds the encoder model for ngspice from source and runs the unit tests |
 | `signoff run signoff/cuarta_flash.toml` | runs every bench at its corners and judges each row |
 
-`make` builds everything and runs the converter staircase at the typical corner. `.ci/run` installs what CI needs,
+`make` builds everything, runs the converter staircase at the typical corner, prints its rows and writes the staircase
+plot to build/staircase_tt.png (with matplotlib from PyPI). `.ci/run` installs what CI needs,
 runs `make test` and then `signoff run` on each configuration in `signoff/`.
 
 ## 4 Source tree
