@@ -45,22 +45,22 @@ def plan(center=375.0, half=20.0, step=2.0):
 # Known answers
 # ------------------------------------------------------------
 
-def test_crossing_from_waveforms(tmp_path):
+def thresholds_from_record(folder, crossing_a, crossing_b):
     schedule = plan()
-    record = tmp_path / "ramp.data"
-    write_record(record, schedule, 368.3, 381.1)
+    record = folder / "ramp.data"
+    write_record(record, schedule, crossing_a, crossing_b)
     times, traces = trim.read_waveforms(record)
-    a, b = (trim.threshold_mv(r) for r in schedule.records(times, traces, VDD))
+    return [trim.threshold_mv(r) for r in schedule.records(times, traces, VDD)]
+
+
+def test_crossing_from_waveforms(tmp_path):
+    a, b = thresholds_from_record(tmp_path, 368.3, 381.1)
     assert a == pytest.approx(368.0, abs=1e-9)
     assert b == pytest.approx(382.0, abs=1e-9)
 
 
 def test_sign_of_the_swapped_comparator(tmp_path):
-    schedule = plan()
-    record = tmp_path / "ramp.data"
-    write_record(record, schedule, 361.0, 389.0)
-    times, traces = trim.read_waveforms(record)
-    a, b = (trim.threshold_mv(r) for r in schedule.records(times, traces, VDD))
+    a, b = thresholds_from_record(tmp_path, 361.0, 389.0)
     assert a < 365 < 385 < b
 
 
