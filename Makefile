@@ -46,8 +46,8 @@ converter: encoder
 # Longer runs, outside CI
 # ------------------------------------------------------------
 
-# The whole converter at the crossings that the ranges allow, recorded in
-# the verification record.
+# Staircase at two crossings that the ranges allow and a long offset run.
+# None of these has been run yet.
 sweeps: encoder
 	signoff sim signoff/cuarta_flash.toml staircase --corner ss --at temp=125
 	signoff sim signoff/cuarta_flash.toml staircase --corner ff --at temp=-40

@@ -34,7 +34,7 @@ xnb y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} 
 xnc y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
 .ends pg_nor3
 
-* Long-channel inverter pair; about 50 ps a stage at tt
+* Inverter pair delay stage, its channel length sets the delay
 .subckt pg_delay a y vdd vss l=0.5
 x1 a m vdd vss pg_inv wn=0.42 wp=0.84 l={l}
 x2 m y vdd vss pg_inv wn=0.42 wp=0.84 l={l}
