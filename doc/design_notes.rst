@@ -112,3 +112,24 @@ checked the following ones, whose history differs, so the latch decided below
 before the deadline and the bench counted the correct reduced selection as
 wrong. The search now runs on the checked clock, and the selection is judged
 against the range latch's state at the deadline.
+
+12 Range comparator hold switches closed late
+=============================================
+
+The first range comparator drove each trim group's hold switches from a NAND
+of the hold phase and its trim bit, through small inverters. The large switch
+gates closed them 230 to 360 ps after the hold phase began, after the range
+latch had fired, so comparator A always decided below and B always above. The
+trim choice is now static: each group's hold switch goes to its own node,
+which a static switch ties to the low or high tap, and one small inverter per
+comparator buffers the hold phase.
+
+13 Encoder build in ngspice
+===========================
+
+ngspice's vlnggen names its library after the first source ending in .v, so
+with .sv sources it wrote a hidden file named .so. The Makefile copies the
+wrapper into build/ under a .v name. vlnggen also exits 0 when Verilator fails,
+and ngspice simulates on with stuck outputs when d_cosim cannot load its
+library, so the Makefile checks that the library exists and the encoder test
+checks known codes.
