@@ -10,9 +10,20 @@ ENCODER := $(BUILD)/encoder
 
 ENCODER_SOURCES := rtl/cuarta_encoder_cosim.sv rtl/cuarta_encoder.sv
 
-.PHONY: all encoder converter sweeps test clean
+.PHONY: all deps encoder converter sweeps test clean layout
 
 all: converter
+
+# ------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------
+
+deps: $(BUILD)/requirements.stamp
+
+$(BUILD)/requirements.stamp: requirements.txt
+	mkdir -p $(BUILD)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------
 # Encoder for d_cosim
@@ -37,7 +48,7 @@ $(ENCODER)/cuarta_encoder_cosim.so: $(ENCODER_SOURCES)
 
 STAIRCASE_RUN := $(BUILD)/signoff/cuarta_flash.sim.staircase/spec/staircase/tt
 
-converter: encoder
+converter: deps encoder
 	signoff sim signoff/cuarta_flash.toml staircase --corner tt
 	$(PYTHON) tools/plot_staircase.py $(STAIRCASE_RUN)/staircase.rec $(BUILD)/staircase_tt.png \
 	    --title "Staircase at tt, 250 MS/s, schematic"
@@ -46,18 +57,32 @@ converter: encoder
 # Longer runs, outside CI
 # ------------------------------------------------------------
 
-# Staircase at two crossings that the ranges allow and a long offset run.
-# None of these has been run yet.
+# Each block's shortest bench at the crossings between the locked corners,
+# and a long offset run. The results are recorded in doc/verification.rst.
+CROSSINGS := ss_hot,ff_low_hot,ff_cold,ss_passives_low,ff_passives_high
+
 sweeps: encoder
-	signoff sim signoff/cuarta_flash.toml staircase --corner ss --at temp=125
-	signoff sim signoff/cuarta_flash.toml staircase --corner ff --at temp=-40
-	signoff sim signoff/cuarta_flash.toml offset --corner tt --samples 300
+	signoff sim signoff/sweeps/crossings.toml decision range_decision deadline history trim \
+	    --corner $(CROSSINGS) --samples 1 -j 6 --out $(BUILD)/signoff/crossings
+	signoff sim signoff/cuarta_flash.toml offset --corner tt --samples 300 -j 6 --out $(BUILD)/signoff/offset300
+
+# ------------------------------------------------------------
+# Core slice layout
+# ------------------------------------------------------------
+
+# Magic exits 0 when the script stops on an error, so the GDS is checked.
+layout:
+	rm -f $(BUILD)/layout/core_slice.gds
+	mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/core_slice.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@test -f $(BUILD)/layout/core_slice.gds || { tail -20 $(BUILD)/layout/magic.log; echo "no core_slice.gds built"; exit 1; }
 
 # ------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------
 
-test: encoder
+test: deps encoder layout
 	$(PYTHON) -m pytest -q tests
 
 clean:

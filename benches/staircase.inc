@@ -28,7 +28,7 @@ rinn   vinnd  vinn  50
 .csparam stepsize={stepsize}
 .csparam supply={vdd}
 .save v(code4) v(code3) v(code2) v(code1) v(code0) v(range_full) v(vrefp) v(vrefn) i(vdd) i(vrp) i(vrn)
-.tran 10p {tstop}
+.tran {tstep} {tstop}
 
 .control
 set xtrtol=7

@@ -133,3 +133,56 @@ wrapper into build/ under a .v name. vlnggen also exits 0 when Verilator fails,
 and ngspice simulates on with stuck outputs when d_cosim cannot load its
 library, so the Makefile checks that the library exists and the encoder test
 checks known codes.
+
+14 Range reservoirs on the full string
+======================================
+
+The 4 pF range reservoirs sat on G_9, G_22 and G_28 of the full string, which
+the core plates also load. In a full-range hold they kept the charge that the
+plates drew and released it over several clocks, so at ss the G_25 - G_8 pair
+read -19.5, -22.5 and -23.3 mV against its nominal at the core latch edge in
+three full-range samples after a zero sample, and the range taps moved with
+the input history. The range comparators now hold on a string of their own
+(R_9, R_22, R_28), with the reservoirs, fed from the same pins. The history
+bench prints the range tap shift between the converter and the range path
+alone, 0.2 mV at ss.
+
+15 Full string settling at the core latch edge
+==============================================
+
+With the reservoirs gone the full string still read about 18 mV low on the
+G_25 - G_8 pair at ss, the same in every full-range sample. The plates' kick
+of 2C(tap - common mode) is input-independent but decays along the 4 kohm
+string like a distributed RC line, with about 0.4 ns for its antisymmetric
+mode, and the core latch now fires earlier. Each full-string segment is now two
+125 ohm units in parallel (2 kohm in all), which leaves 3.4 mV at ss. The
+reference drop through the 5 ohm sources grows from 0.75 % to 1.0 % of the
+span.
+
+16 Sample memory from the short track phase
+===========================================
+
+At ss a slice tracked for about 0.8 ns after its decision, and the input bus,
+collapsed by the plates' return from their taps, recovers with about 0.3 ns.
+The stored sample of +725 mV after -787.5 mV was 23.6 mV off. The floating
+plate follows its gate back to the auto-zero level before the input gate
+closes, so most of the charge drawn from the bus depends on the previous
+sample. The track phase was lengthened by about 0.4 ns at ss: the range latch
+fires two delay stages earlier, the ladder select lines come from the held
+selection two stages sooner, the core latch fires on the second delay tap
+instead of the sixth, the slice's track gating was upsized, and the auto-zero
+switches are 8 um wide. The history bench gives 4.6 mV at ss on the schematic.
+Two other changes were tried and dropped. Samplers of twice the width gave
+15.4 mV against 13.6 mV, because their junctions add to the bus load, and a
+switch that shorted the two plates while the gates returned gave 40 mV,
+because its four extra gate delays shortened the track phase more than the
+short removed.
+
+17 Bottom-plate margin of one delay stage
+=========================================
+
+The auto-zero window closed one delay stage before the input gates, so at ss
+the auto-zero switches were barely off when the input gates began to turn off.
+The auto-zero window now closes on the undelayed clock, two stages ahead of
+the input gates. The history bench prints the gap from the auto-zero switch
+turning off to the first tenth of the input gate swing, 0.26 ns at ss.

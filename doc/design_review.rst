@@ -9,7 +9,9 @@ The architecture plan was reviewed before any circuit was drawn, by reading and
 hand calculation only. Every finding below was a fault shown with a concrete
 failing case, and the plan was changed before the first cut. The table gives
 each finding with the test or run that now covers it. A second reading of the
-plan raised cases C1 to C3, which were run against the first cut.
+plan raised cases C1 to C3, which were run against the first cut. A review of
+the landed first cut, by reading its netlists and simulating the whole
+converter at ss and tt, raised C4 to C6.
 
 .. list-table::
    :header-rows: 1
@@ -101,3 +103,33 @@ plan raised cases C1 to C3, which were run against the first cut.
      - Order -FS, +5 mV, -FS and +FS, -5 mV, +FS, each 5 mV sample timed on
        its own output edge, and a missing edge voids the run.
      - decision bench.
+   * - C4
+     - The 4 pF range reservoirs on G_9, G_22 and G_28 held the charge that
+       the core plates draw from the full string, so at ss G_25 - G_8 was
+       19.5 to 23.3 mV low at the core latch edge after full-range samples
+       (error_full 1.25 LSB), and the range taps moved with the input history,
+       which the trim bench could not see.
+     - hidden margin loss
+     - The range comparators hold on a string of their own with the
+       reservoirs, fed from the same pins. The full string, still about
+       18 mV short at the earlier core latch edge, became 2 kohm.
+     - history bench: tap error of slices 4 and 12 after 0, -787.5, -787.5,
+       -787.5 mV and the worst full pair (printed); project row
+       range_in_converter, range threshold in the converter against the
+       range path alone after full and reduced range.
+   * - C5
+     - The slices tracked for about 0.8 ns at ss while the input bus,
+       pulled 260 to 290 mV toward mid-scale by the plates, recovers with
+       about 0.3 ns, so +725 mV after -787.5 mV was stored 23.6 mV low.
+     - hidden margin loss
+     - Track phase lengthened by about 0.4 ns at ss: earlier range latch and
+       core latch, ladder select lines two stages sooner, faster track
+       gating, 8 um auto-zero switches.
+     - project row sample_memory, at most 6.25 mV at tt, ss and ff.
+   * - C6
+     - The auto-zero window closed one delay stage before the input gates,
+       leaving 30 to 65 ps at ss before the input gates kicked the plates.
+     - hidden margin loss
+     - The auto-zero window closes on the undelayed clock, two stages ahead.
+     - project row bottom_plate_gap, at least 0.1 ns at ss, printed at every
+       corner.

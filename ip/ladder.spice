@@ -6,41 +6,75 @@
 + g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16
 + g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31 w1
 + w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16 w17
-+ w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31
++ w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 r9 r22 r28
 
 * Full string
-xrg0   vrefn  g1     vss sky130_fd_pr__res_high_po w=5.73 l=0.95  ; 125 ohm with both heads, wide for 0.9 % matching
-xrg1   g1     g2     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg2   g2     g3     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg3   g3     g4     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg4   g4     g5     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg5   g5     g6     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg6   g6     g7     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg7   g7     g8     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg8   g8     g9     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg9   g9     g10    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg10  g10    g11    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg11  g11    g12    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg12  g12    g13    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg13  g13    g14    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg14  g14    g15    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg15  g15    g16    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg16  g16    g17    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg17  g17    g18    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg18  g18    g19    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg19  g19    g20    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg20  g20    g21    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg21  g21    g22    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg22  g22    g23    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg23  g23    g24    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg24  g24    g25    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg25  g25    g26    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg26  g26    g27    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg27  g27    g28    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg28  g28    g29    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg29  g29    g30    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg30  g30    g31    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrg31  g31    vrefp  vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+* Two units a segment, 2 kohm in all, because the core plates' kick on the
+* 4 kohm string had not settled by the core latch edge at ss.
+xrg0a   vrefn  g1     vss sky130_fd_pr__res_high_po w=5.73 l=0.95  ; 62.5 ohm a segment
+xrg0b   vrefn  g1     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg1a   g1     g2     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg1b   g1     g2     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg2a   g2     g3     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg2b   g2     g3     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg3a   g3     g4     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg3b   g3     g4     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg4a   g4     g5     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg4b   g4     g5     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg5a   g5     g6     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg5b   g5     g6     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg6a   g6     g7     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg6b   g6     g7     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg7a   g7     g8     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg7b   g7     g8     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg8a   g8     g9     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg8b   g8     g9     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg9a   g9     g10    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg9b   g9     g10    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg10a   g10    g11    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg10b   g10    g11    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg11a   g11    g12    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg11b   g11    g12    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg12a   g12    g13    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg12b   g12    g13    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg13a   g13    g14    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg13b   g13    g14    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg14a   g14    g15    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg14b   g14    g15    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg15a   g15    g16    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg15b   g15    g16    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg16a   g16    g17    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg16b   g16    g17    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg17a   g17    g18    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg17b   g17    g18    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg18a   g18    g19    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg18b   g18    g19    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg19a   g19    g20    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg19b   g19    g20    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg20a   g20    g21    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg20b   g20    g21    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg21a   g21    g22    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg21b   g21    g22    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg22a   g22    g23    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg22b   g22    g23    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg23a   g23    g24    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg23b   g23    g24    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg24a   g24    g25    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg24b   g24    g25    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg25a   g25    g26    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg25b   g25    g26    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg26a   g26    g27    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg26b   g26    g27    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg27a   g27    g28    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg27b   g27    g28    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg28a   g28    g29    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg28b   g28    g29    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg29a   g29    g30    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg29b   g29    g30    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg30a   g30    g31    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg30b   g30    g31    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg31a   g31    vrefp  vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg31b   g31    vrefp  vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 
 * Reduced string
 xrw0   vrefn  w1     vss sky130_fd_pr__res_high_po w=5.73 l=0.95  ; 125 ohm with both heads, wide for 0.9 % matching
@@ -76,6 +110,43 @@ xrw29  w29    w30    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrw30  w30    w31    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrw31  w31    vrefp  vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 
+* Range string
+* The range comparators hold on a string of their own, because on the full
+* string the reservoirs kept the charge that the core plates draw in a
+* full-range hold, which moved the range taps with the input history.
+xrr0   vrefn  r1     vss sky130_fd_pr__res_high_po w=5.73 l=0.95  ; same unit as the core strings
+xrr1   r1     r2     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr2   r2     r3     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr3   r3     r4     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr4   r4     r5     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr5   r5     r6     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr6   r6     r7     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr7   r7     r8     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr8   r8     r9     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr9   r9     r10    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr10  r10    r11    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr11  r11    r12    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr12  r12    r13    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr13  r13    r14    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr14  r14    r15    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr15  r15    r16    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr16  r16    r17    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr17  r17    r18    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr18  r18    r19    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr19  r19    r20    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr20  r20    r21    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr21  r21    r22    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr22  r22    r23    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr23  r23    r24    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr24  r24    r25    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr25  r25    r26    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr26  r26    r27    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr27  r27    r28    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr28  r28    r29    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr29  r29    r30    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr30  r30    r31    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrr31  r31    vrefp  vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+
 * End decoupling
 xcp1    vrefp  vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 1 pF each, 2 pF a pin
 xcp2    vrefp  vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -83,19 +154,18 @@ xcn1    vrefn  vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcn2    vrefn  vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Range tap reservoirs
-* The range comparators hold their plates on g9, g22 and g28, which no core
-* comparator uses. These caps take their charge at the hold edge, so that the
-* plates settle through the switches alone before the range latch fires.
-xcr9a   g9     vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 4 pF a tap against the other comparator's kick
-xcr9b   g9     vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcr9c   g9     vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcr9d   g9     vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcr22a  g22    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcr22b  g22    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcr22c  g22    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcr22d  g22    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcr28a  g28    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcr28b  g28    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcr28c  g28    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcr28d  g28    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* These take the range plates' charge at the hold edge, so that the plates
+* settle through the switches alone before the range latch fires.
+xcr9a   r9     vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22  ; 4 pF a tap against the other comparator's kick
+xcr9b   r9     vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcr9c   r9     vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcr9d   r9     vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcr22a  r22    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcr22b  r22    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcr22c  r22    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcr22d  r22    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcr28a  r28    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcr28b  r28    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcr28c  r28    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcr28d  r28    vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends ladder

@@ -68,11 +68,9 @@ xd5     ck4   ck5   vdd vss pg_delay l=0.15
 xd6     ck5   ck6   vdd vss pg_delay l=0.15
 xd7     ck6   ck7   vdd vss pg_delay l=0.15
 xd8     ck7   ck8   vdd vss pg_delay l=0.15
-xd9     ck8   ck9   vdd vss pg_delay l=0.15
-xd10    ck9   ck10  vdd vss pg_delay l=0.15
 
 * track windows, closed at the sampling instant then the input gates
-xaz     ck    ck1   az1   vdd vss pg_nand2
+xaz     ck    ck    az1   vdd vss pg_nand2
 xazd    az1   az0   vdd vss pg_inv wn=1.3  wp=2.6
 xazo    az0   az    vdd vss pg_inv wn=4.0  wp=8.0
 xsm     ck    ck2   smp1  vdd vss pg_nand2
@@ -85,17 +83,17 @@ xsmo    smp0  smp   vdd vss pg_inv wn=4.0  wp=8.0
 * through the core latch decisions after the range latches have reset.
 xrh     ck    ck3   rholdb vdd vss pg_nand2
 xrho    rholdb rhold vdd vss pg_inv wn=1.3  wp=2.6
-xrc     ck    ck10  rclkb  vdd vss pg_nand2
+xrc     ck    ck8   rclkb  vdd vss pg_nand2
 xrco    rclkb rclk  vdd vss pg_inv wn=1.3  wp=2.6
-xrci    ck10  ck10b vdd vss pg_inv
-xsel    ck    ck10b select vdd vss pg_nand2
+xrci    ck8   ck8b  vdd vss pg_inv
+xsel    ck    ck8b  select vdd vss pg_nand2
 
 * core latch clock, the delayed clock inverted
 * The core latches fire about 0.75 ns after clk falls (1 ns at ss), so that
 * the ladder selected late in the hold phase still settles on the
 * preamplifiers at the slow corner. They reset as long after clk rises, after
 * the sampling instant.
-xlc     ck6   lclk0 vdd vss pg_inv
+xlc     ck2   lclk0 vdd vss pg_inv
 xlcb    lclk0 lclkb vdd vss pg_inv wn=1.3  wp=2.6
 xlco    lclkb lclk  vdd vss pg_inv wn=5.0  wp=10.0
 
@@ -132,21 +130,21 @@ xflr    gr    gf    rgate_b phr0  vdd vss pg_filter
 
 * ladder select, held in the selection window
 xpf0    phf0  phf0b vdd vss pg_inv
-xpfh    phf0b fkeep_b phfh vdd vss pg_nand2 wn=1.3 wp=1.3
+xpfh    phf0b fkeep_b phfh vdd vss pg_nand2 wn=2.6 wp=2.6
 xpft    phfh  select fkeep_b vdd vss pg_nand2
 xpf1    phfh  phfb0 vdd vss pg_inv wn=1.3 wp=2.6
 xpr0    phr0  phr0b vdd vss pg_inv
-xprh    phr0b rkeep_b phrh vdd vss pg_nand2 wn=1.3 wp=1.3
+xprh    phr0b rkeep_b phrh vdd vss pg_nand2 wn=2.6 wp=2.6
 xprt    phrh  select rkeep_b vdd vss pg_nand2
 xpr1    phrh  phrb0 vdd vss pg_inv wn=1.3 wp=2.6
 
 * ladder select drivers
+* The inverted lines, which the slices' gates take, come straight from the
+* held selection, two stages sooner than the true ones.
 xpf2    phfb0 phf   vdd vss pg_inv wn=5.0  wp=10.0
-xpf4    phfb0 phfx  vdd vss pg_inv wn=1.3  wp=2.6
-xpf5    phfx  phfb  vdd vss pg_inv wn=4.0  wp=8.0
+xpf5    phfh  phfb  vdd vss pg_inv wn=5.0  wp=10.0
 xpr2    phrb0 phr   vdd vss pg_inv wn=5.0  wp=10.0
-xpr4    phrb0 phrx  vdd vss pg_inv wn=1.3  wp=2.6
-xpr5    phrx  phrb  vdd vss pg_inv wn=4.0  wp=8.0
+xpr5    phrh  phrb  vdd vss pg_inv wn=5.0  wp=10.0
 
 * full flag, set by the full ladder and cleared by the reduced one
 xff1    phfb0 fullb_n fullq vdd vss pg_nand2

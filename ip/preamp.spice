@@ -2,7 +2,7 @@
 * preamp.spice  switched-capacitor preamplifier with ladder select
 * ------------------------------------------------------------
 
-.subckt preamp platep platen outp outn tapfp tapfn taprp taprn phf phfb phr phrb azb vbn vdd vss
+.subckt preamp platep platen gp gn outp outn tapfp tapfn taprp taprn phf phfb phr phrb azb vbn vdd vss
 
 * Ladder select
 xsfp  tapfp platep phf phfb vdd vss sampler wn=3 wp=4  ; settling short of the tap costs gain, not threshold
@@ -15,8 +15,8 @@ xcp   gp   platep sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8  ; 50 fF
 xcn   gn   platen sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8  ; 50 fF
 
 * Auto-zero switches
-xazp  gp   azb  outp vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58  ; settles a full-scale kick in 0.6 ns of track at ss
-xazn  gn   azb  outn vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xazp  gp   azb  outp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; settles a full-scale kick in 0.6 ns of track at ss
+xazn  gn   azb  outn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Pair and loads
 xmp   outp gp   tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; gain 4.4 at tt, 5.0 at ss

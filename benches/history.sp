@@ -1,0 +1,87 @@
+whole converter, sample memory, ladder and range taps after full-scale history
+
+* ------------------------------------------------------------
+* history.sp  sample and reference memory of the converter
+* ------------------------------------------------------------
+
+.param period=4n
+
+* Input, one level a clock, moved 1 ns after each rising edge
+* sample   0      1       2       3      4      5      6       7      8
+*          0   -787.5  -787.5  -787.5  +375  +725   +725  -787.5  +725  mV
+* sample   9     10      11      12     13     14     15      16
+*       -375  +312.5   +375     0    -375 -787.5 -787.5  +787.5        mV
+vinpd  vinpd  0  pwl(0n 0.9 6n 0.9 6.1n 0.50625 18n 0.50625 18.1n 1.0875 22n 1.0875
++ 22.1n 1.2625 30n 1.2625 30.1n 0.50625 34n 0.50625 34.1n 1.2625 38n 1.2625
++ 38.1n 0.7125 42n 0.7125 42.1n 1.05625 46n 1.05625 46.1n 1.0875 50n 1.0875
++ 50.1n 0.9 54n 0.9 54.1n 0.7125 58n 0.7125 58.1n 0.50625 66n 0.50625 66.1n 1.29375)
+vinnd  vinnd  0  pwl(0n 0.9 6n 0.9 6.1n 1.29375 18n 1.29375 18.1n 0.7125 22n 0.7125
++ 22.1n 0.5375 30n 0.5375 30.1n 1.29375 34n 1.29375 34.1n 0.5375 38n 0.5375
++ 38.1n 1.0875 42n 1.0875 42.1n 0.74375 46n 0.74375 46.1n 0.7125 50n 0.7125
++ 50.1n 0.9 54n 0.9 54.1n 1.0875 58n 1.0875 58.1n 1.29375 66n 1.29375 66.1n 0.50625)
+rinp   vinpd  vinp  50
+rinn   vinnd  vinn  50
+
+* Converter and encoder
+.include benches/converter.inc
+
+* ------------------------------------------------------------
+* Range path alone, on the same sources
+* ------------------------------------------------------------
+
+rinpa  vinpd  vinpa  50
+rinna  vinnd  vinna  50
+rrpa   vrefpd vrefpa 5
+rrna   vrefnd vrefna 5
+rclka  clkd   clka   50
+rtpa3  t1d    tpa3   1k
+rtpa2  t0d    tpa2   1k
+rtpa1  t0d    tpa1   1k
+rtpa0  t0d    tpa0   1k
+rtna3  t1d    tna3   1k
+rtna2  t0d    tna2   1k
+rtna1  t0d    tna1   1k
+rtna0  t0d    tna0   1k
+xlada  vrefpa vrefna vss
++      ga1 ga2 ga3 ga4 ga5 ga6 ga7 ga8 ga9 ga10 ga11 ga12 ga13 ga14 ga15 ga16
++      ga17 ga18 ga19 ga20 ga21 ga22 ga23 ga24 ga25 ga26 ga27 ga28 ga29 ga30 ga31
++      wa1 wa2 wa3 wa4 wa5 wa6 wa7 wa8 wa9 wa10 wa11 wa12 wa13 wa14 wa15 wa16
++      wa17 wa18 wa19 wa20 wa21 wa22 wa23 wa24 wa25 wa26 wa27 wa28 wa29 wa30 wa31
++      ra9 ra22 ra28 ladder
+xbiasa vbna vdd vss bias
+xphasa clka aa_above aa_below ba_above ba_below aza smpa rholda rclka lclka tmoa
++      phfa phfba phra phrba fulla vdd vss phase_generator
+xrnga  vinpa vinna ra9 ra22 ra28 tpa3 tpa2 tpa1 tpa0 aza smpa rholda rclka vbna aa_above aa_below vdd vss range_comparator
+xrngb  vinna vinpa ra9 ra22 ra28 tna3 tna2 tna1 tna0 aza smpa rholda rclka vbna ba_above ba_below vdd vss range_comparator
+caza   aza    0  120f
+csmpa  smpa   0  120f
+clclka lclka  0  250f
+ctmoa  tmoa   0  80f
+cphfa  phfa   0  200f
+cphfba phfba  0  200f
+cphra  phra   0  200f
+cphrba phrba  0  200f
+
+* ------------------------------------------------------------
+* Auto-zero switch threshold at 100 nA a square
+* ------------------------------------------------------------
+
+vsaz   saz    0  1.4
+xvtaz  daz    daz  saz  vdd sky130_fd_pr__pfet_01v8     w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+iaz    daz    0  3.33u
+
+.csparam half={vdd/2}
+.csparam period={period}
+.csparam supply={vdd}
+.save v(xadc.lclk) v(xadc.rclk) v(rclka) v(vrefp) v(vrefn)
++ v(xadc.g2) v(xadc.g4) v(xadc.g6) v(xadc.g8) v(xadc.g10) v(xadc.g12) v(xadc.g14)
++ v(xadc.g19) v(xadc.g21) v(xadc.g23) v(xadc.g25) v(xadc.g27) v(xadc.g29) v(xadc.g31)
++ v(xadc.xc8.gp) v(xadc.xc8.gn) v(xadc.xc8.outp) v(xadc.xc8.outn)
++ v(xadc.xc8.azb) v(xadc.xc8.en) v(xadc.xc8.enb) v(xadc.xc8.platep) v(xadc.xc8.platen)
++ v(xadc.vinp_b) v(xadc.vinn_b) v(vinp) v(vinn) v(vinpd) v(vinnd)
++ v(xadc.xrangep.gp) v(xadc.xrangep.gn) v(xadc.xrangen.gp) v(xadc.xrangen.gn)
++ v(xrnga.gp) v(xrnga.gn) v(xrngb.gp) v(xrngb.gn) v(daz)
+.tran 10p 74n
+
+.include benches/history_measure.inc
+.end

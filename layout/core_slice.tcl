@@ -1,0 +1,652 @@
+# ------------------------------------------------------------
+# core_slice.tcl  layout of the core comparator slice
+# ------------------------------------------------------------
+
+file mkdir build/layout
+cd build/layout
+cellname create core_slice
+load core_slice
+snap internal
+
+# ------------------------------------------------------------
+# Floorplan
+# ------------------------------------------------------------
+
+# From the bottom: vss rail, channel A, nmos row, channel B, pmos row,
+# channel C, capacitors over the vdd rail. Tracks are metal2, links between
+# channels metal3, and the long control lines metal4 buses.
+
+set height    24.15
+set left     -36.6
+set right     64.2
+set vss_y      0.24
+set vdd_y     23.74
+set nmos_base  4.2
+set pmos_base 11.6
+set cap_y     21.3
+
+array set track_base  {A 0.95  B 7.0  C 14.6}
+set track_pitch 0.46
+
+# Buses en enb slf slfb slr slrb dp dn, spread to keep their coupling low
+set bus_levels {4.8 6.2 7.6 9.0 10.4 11.6 13.5 15.0}
+
+# ------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------
+
+proc internal {v} { return [expr {round($v * 200)}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} {
+    rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+    square via1 $x $y 0.13
+}
+
+proc via2 {x y} {
+    rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    square m3 $x $y 0.165
+    square via2 $x $y 0.14
+}
+
+proc via3 {x y} {
+    rect m3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    square m4 $x $y 0.165
+    square via3 $x $y 0.16
+}
+
+proc track_y {chan index} {
+    global track_base track_pitch
+    return [expr {$track_base($chan) + $index * $track_pitch}]
+}
+
+proc bus_y {index} {
+    global bus_levels
+    return [lindex $bus_levels $index]
+}
+
+proc place {cell name x y {orient 0}} {
+    getcell $cell $orient child 0 0 parent [internal $x] [internal $y]
+    identify $name
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values [internal $x1] [internal $y1] [internal $x2] [internal $y2]
+    label $name center $layer
+    port make
+}
+
+# ------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------
+
+# Every transistor is a generator cell without guard ring. An nmos has its
+# gate contact on top and its sources and drains leave downwards to channel
+# A; a pmos is the other way up. Pins are collected and wired to their
+# tracks once all tracks are known.
+
+set pins {}
+set serial 0
+array set made {}
+
+proc transistor {model w l nf x row strips gate} {
+    global nmos_base pmos_base vss_y vdd_y pins serial made strip_top
+    if {$row eq "n"} {set contacts {topc 1 botc 0}} else {set contacts {topc 0 botc 1}}
+    set key "$model $w $l $nf $row"
+    if {![info exists made($key)]} {
+        set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model \
+            w $w l $l nf $nf guard 0 {*}$contacts]
+        load core_slice
+    }
+    # The generator's cells sit off centre when they have one gate contact;
+    # these offsets of the diffusion and the contact were read from its cells
+    if {$row eq "n"} {
+        set y [expr {$nmos_base + $w / 2.0 + 0.155}]
+        set bottom $nmos_base
+        set pad [expr {$nmos_base + $w + 0.275}]
+    } else {
+        set y [expr {$pmos_base + $w / 2.0 - 0.18}]
+        set bottom $pmos_base
+        set pad [expr {$pmos_base - 0.32}]
+    }
+    place $made($key) m[incr serial] $x $y
+    set top [expr {$bottom + $w}]
+    set pitch [expr {$l + 0.29}]
+
+    for {set k 0} {$k <= $nf} {incr k} {
+        set sx [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        set net [lindex $strips $k]
+        if {$net eq "vss"} {
+            rect m1 [expr {$sx - 0.13}] $vss_y [expr {$sx + 0.13}] $bottom
+        } elseif {$net eq "vdd"} {
+            rect m1 [expr {$sx - 0.13}] $top [expr {$sx + 0.13}] $vdd_y
+        } elseif {$row eq "n"} {
+            lappend pins [list A $net $sx $top]
+            set strip_top([format %.3f $sx]) $top
+        } else {
+            lappend pins [list C $net $sx $bottom]
+        }
+    }
+
+    set half [expr {max(0.145, $l / 2.0 - 0.02)}]
+    set first [expr {$x - ($nf - 1) / 2.0 * $pitch - $half}]
+    set last  [expr {$x + ($nf - 1) / 2.0 * $pitch + $half}]
+    if {$nf > 1} { rect m1 $first [expr {$pad - 0.115}] $last [expr {$pad + 0.115}] }
+    if {$gate eq "vss"} {
+        rect m1 [expr {$x - $l / 2.0 - 0.26}] [expr {$top - 0.2}] \
+                [expr {$x + $l / 2.0 + 0.26}] [expr {$pad + 0.115}]
+    } else {
+        lappend pins [list B $gate $x $pad]
+    }
+}
+
+# Dummies: all terminals on vss, so that LVS drops them
+proc dummy {l x} {
+    transistor nfet_01v8 2 $l 1 $x n {vss vss} vss
+}
+
+# Differential pairs of devices about the vertical axis
+array set partner {
+    vinp vinn  platep platen  tapfp tapfn  taprp taprn  outp outn  gp gn
+    dip din  sp sn  dp dn
+}
+foreach {a b} [array get partner] { set partner($b) $a }
+
+proc swapped {net} {
+    global partner
+    if {[info exists partner($net)]} { return $partner($net) }
+    return $net
+}
+
+proc mirrored {model w l nf x row strips gate} {
+    transistor $model $w $l $nf $x $row $strips $gate
+    set other {}
+    foreach net [lreverse $strips] { lappend other [swapped $net] }
+    transistor $model $w $l $nf [expr {-$x}] $row $other [swapped $gate]
+}
+
+# ------------------------------------------------------------
+# Routing helpers
+# ------------------------------------------------------------
+
+set segments {}
+
+proc segment {chan index net x1 x2} {
+    global segments
+    lappend segments [list $chan $index $net $x1 $x2]
+    set y [track_y $chan $index]
+    rect m2 [expr {$x1 - 0.185}] [expr {$y - 0.13}] [expr {$x2 + 0.185}] [expr {$y + 0.13}]
+}
+
+proc segment_pair {chan index net x1 x2} {
+    segment $chan $index $net $x1 $x2
+    segment $chan $index [swapped $net] [expr {-$x2}] [expr {-$x1}]
+}
+
+# A link is a metal3 column through the listed tracks and buses
+proc link {x stops} {
+    set ys {}
+    foreach {chan index} $stops {
+        if {$chan eq "at"} {
+            set y $index
+        } elseif {$chan eq "bus"} {
+            set y [bus_y $index]
+            via3 $x $y
+        } else {
+            set y [track_y $chan $index]
+            via2 $x $y
+        }
+        lappend ys $y
+    }
+    set ys [lsort -real $ys]
+    set bottom [expr {[lindex $ys 0] - 0.165}]
+    set top [expr {max([lindex $ys end] + 0.165, $bottom + 0.75)}]
+    rect m3 [expr {$x - 0.165}] $bottom [expr {$x + 0.165}] $top
+}
+
+proc link_pair {x stops} {
+    link $x $stops
+    link [expr {-$x}] $stops
+}
+
+# A strap joins the drains of a logic column straight across channel B:
+# metal3 from the top of the nmos strip to the foot of the pmos strip
+proc strap {net x stops} {
+    global strip_top pmos_base strapped
+    set key [format %.3f $x]
+    set strapped($net,$key) 1
+    set low [expr {$strip_top($key) - 0.2}]
+    set high [expr {$pmos_base + 0.2}]
+    foreach y [list $low $high] { via1 $x $y; via2 $x $y }
+    link $x [concat $stops [list at $low at $high]]
+}
+
+proc bus {index x1 x2} {
+    set y [bus_y $index]
+    rect m4 [expr {$x1 - 0.165}] [expr {$y - 0.165}] [expr {$x2 + 0.165}] [expr {$y + 0.165}]
+}
+
+# Each pin drops a metal1 stub to the segment of its net that covers it
+proc wire_pins {} {
+    global pins segments strapped
+    foreach pin $pins {
+        lassign $pin chan net x y
+        set found 0
+        foreach s $segments {
+            lassign $s schan index snet x1 x2
+            if {$schan eq $chan && $snet eq $net && $x >= $x1 - 0.01 && $x <= $x2 + 0.01} {
+                set ty [track_y $chan $index]
+                # Stubs run the whole strip, so that they and a strap's
+                # via at the strip's far end leave no notch
+                rect m1 [expr {$x - 0.13}] [expr {min($y, $ty)}] [expr {$x + 0.13}] [expr {max($y, $ty)}]
+                via1 $x $ty
+                set found 1
+                break
+            }
+        }
+        if {!$found && ![info exists strapped($net,[format %.3f $x])]} {
+            error "no track for $net at $x in channel $chan"
+        }
+    }
+}
+
+# ------------------------------------------------------------
+# Input pair and latch pair, common centroid
+# ------------------------------------------------------------
+
+# D A B B A d a b b a d A B B A D, A and B the preamplifier halves,
+# a and b the latch inputs, d and D dummies
+foreach side {-1 1} {
+    set flip [expr {$side > 0}]
+    foreach {model l x strips gate} {
+        nfet_01v8 0.25 0.55 {din satail}  outn
+        nfet_01v8 0.25 1.65 {dip satail}  outp
+        nfet_01v8 0.15 3.8  {outp tail}   gp
+        nfet_01v8 0.15 4.8  {outn tail}   gn
+        nfet_01v8 0.15 5.8  {tail outn}   gn
+        nfet_01v8 0.15 6.8  {tail outp}   gp
+    } {
+        if {$flip} { set strips [lreverse $strips] }
+        transistor $model 2 $l 1 [expr {$side * $x}] n $strips $gate
+    }
+    dummy 0.25 [expr {$side * 2.75}]
+    dummy 0.15 [expr {$side * 7.8}]
+}
+
+# ------------------------------------------------------------
+# Analog devices, mirrored
+# ------------------------------------------------------------
+
+# Latch core, dual-rail inverter and latch tail
+mirrored nfet_01v8      2    0.15 1 -8.8  n {sp dip}                          sn
+mirrored nfet_01v8      1    0.15 1 -9.8  n {dp vss}                          sp
+mirrored nfet_01v8      1.5  0.15 1 -10.8 n {satail vss}                      lclk
+mirrored pfet_01v8      2    0.15 1 -7.4  p {sp vdd}                          sn
+mirrored pfet_01v8      1    0.15 1 -8.4  p {sp vdd}                          lclk
+mirrored pfet_01v8      1    0.15 1 -9.8  p {dp vdd}                          sp
+mirrored pfet_01v8      1    0.15 1 -10.8 p {dip vdd}                         lclk
+mirrored nfet_01v8      1.5  0.15 1 -11.8 n {satail vss}                      lclk
+
+# Preamplifier tail, auto-zero switches
+# Both tail halves sit at the left end, beyond the ladder and input
+# switches, so that those switches are next to the plates on both sides
+transistor nfet_01v8    2    1    6 -23.45 n {vss tail vss tail vss tail vss} vbn
+transistor nfet_01v8    2    1    6 -31.75 n {vss tail vss tail vss tail vss} vbn
+mirrored pfet_01v8      2    0.15 1 -3.4  p {gp outp}                         azb
+mirrored pfet_01v8      2    0.15 1 -4.4  p {outp gp}                         azb
+mirrored pfet_01v8      2    0.15 1 -5.4  p {gp outp}                         azb
+mirrored pfet_01v8      2    0.15 1 -6.4  p {outp gp}                         azb
+
+# Ladder select and input switches
+mirrored nfet_01v8_lvt  1.5  0.15 1 -12.8 n {platep tapfp}                    slf
+mirrored nfet_01v8_lvt  1.5  0.15 1 -13.8 n {tapfp platep}                    slf
+mirrored nfet_01v8_lvt  1.5  0.15 1 -14.8 n {platep taprp}                    slr
+mirrored nfet_01v8_lvt  1.5  0.15 1 -15.8 n {taprp platep}                    slr
+mirrored pfet_01v8_lvt  2    0.35 2 -13.3 p {tapfp platep tapfp}              slfb
+mirrored pfet_01v8_lvt  2    0.35 2 -15.3 p {taprp platep taprp}              slrb
+mirrored nfet_01v8_lvt  2    0.15 1 -16.8 n {platep vinp}                     en
+mirrored nfet_01v8_lvt  2    0.15 1 -17.8 n {platep vinp}                     en
+mirrored nfet_01v8_lvt  2    0.15 1 -18.8 n {platep vinp}                     en
+mirrored pfet_01v8_lvt  2    0.35 4 -17.8 p {vinp platep vinp platep vinp}    enb
+
+# ------------------------------------------------------------
+# Logic row
+# ------------------------------------------------------------
+
+# One column per gate input: the nmos below, the pmos above, one gate net.
+# Set-reset latch, output inverter and done detector first, then the
+# track gating. A new gate is a new column, its strap and its tracks.
+set column 20.7
+set column_pitch 1.5
+foreach {gate nmos pmos} {
+    dp      {dpb vss 0.42}      {dpb vdd 0.84}
+    dn      {dnb vss 0.42}      {dnb vdd 0.84}
+    dpb     {s sx 0.84}         {s vdd 0.84}
+    r       {sx vss 0.84}       {vdd s 0.84}
+    dnb     {r rx 0.84}         {r vdd 0.84}
+    s       {rx vss 0.84}       {vdd r 0.84}
+    r       {q vss 1}           {q vdd 2}
+    dp      {doneb vss 0.42}    {dx vdd 1.26}
+    dn      {vss doneb 0.42}    {dx doneb 1.26}
+    doneb   {done vss 0.84}     {done vdd 1.68}
+    done    {trackb vss 0.84}   {trackb tkx 2}
+    tmo     {vss trackb 0.84}   {tkx vdd 2}
+    trackb  {track vss 1}       {track vdd 2}
+    az      {azb azx 2}         {azb vdd 1.5}
+    track   {azx vss 2}         {vdd azb 1.5}
+    phfb    {slf vss 1}         {slf lfx 4}
+    track   {vss slf 1}         {lfx vdd 4}
+    slf     {slfb vss 1.5}      {slfb vdd 3}
+    phrb    {slr vss 1}         {slr lrx 4}
+    track   {vss slr 1}         {lrx vdd 4}
+    slr     {slrb vss 1.5}      {slrb vdd 3}
+    track   {trackd1 vss 0.65}  {trackd1 vdd 1.3}
+    trackd1 {trackd vss 0.65}   {trackd vdd 1.3}
+    smp     {enb enx 1.5}       {enb vdd 2}
+    smp     {enx enb 1.5}       {}
+    trackd  {enx vss 1.5}       {vdd enb 2}
+    trackd  {vss enx 1.5}       {}
+    enb     {en vss 2}          {en vdd 2}
+    enb     {}                  {vdd en 2}
+} {
+    if {[llength $nmos]} {
+        transistor nfet_01v8 [lindex $nmos 2] 0.15 1 $column n [lrange $nmos 0 1] $gate
+    }
+    if {[llength $pmos]} {
+        transistor pfet_01v8 [lindex $pmos 2] 0.15 1 $column p [lrange $pmos 0 1] $gate
+    }
+    set column [expr {$column + $column_pitch}]
+}
+
+# ------------------------------------------------------------
+# Passives
+# ------------------------------------------------------------
+
+# Loads: dummy, outp, outn, dummy, their heads at 9.74 and 23.4 um, the
+# top ones on the vdd rail. The dummies are strapped over their whole
+# length and so are shorted.
+set loads [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p69 l 9.5 nx 4 guard 0]
+load core_slice
+place $loads loads 0 16.57
+foreach x {-0.585 0.585} {
+    rect m1 [expr {$x - 0.295}] 23.3 [expr {$x + 0.295}] 23.6
+}
+foreach x {-1.755 1.755} {
+    rect m1 [expr {$x - 0.295}] 9.77 [expr {$x + 0.295}] $vdd_y
+}
+
+# Input capacitors with dummies, contact strips outwards
+set cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 4.8 l 4.8]
+load core_slice
+# The centre gap keeps each capm 1.34 um from the other plate (capm.11)
+place $cap cdl -11.39 $cap_y
+place $cap cp   -3.93 $cap_y h
+place $cap cn    3.93 $cap_y
+place $cap cdr  11.39 $cap_y h
+
+# Dummy plates shorted and tied to vdd
+foreach side {-1 1} {
+    set inner [expr {$side * 8.29}]
+    set plate [expr {$side * 10.09}]
+    rect m4 [expr {min($inner, $plate)}] 21.0 [expr {max($inner, $plate)}] 21.6
+    set x [expr {$side * 13.5}]
+    set spur [expr {$side * 12.9}]
+    rect m3 [expr {$x - 0.165}] 18.035 [expr {$x + 0.165}] 18.8
+    via2 $x 18.2
+    rect m2 [expr {min($x, $spur)}] 18.07 [expr {max($x, $spur)}] 18.33
+    via1 $spur 18.2
+    rect m1 [expr {$spur - 0.13}] 18.2 [expr {$spur + 0.13}] $vdd_y
+}
+
+# Top plates down to metal3 1.34 um below the capm (capm.11), bottom plates
+# to C5
+foreach side {-1 1} {
+    set x [expr {$side * 2.35}]
+    rect m4 [expr {$x - 0.165}] 17.135 [expr {$x + 0.165}] 19.3
+    via3 $x 17.3
+    rect m3 [expr {$x - 0.165}] [track_y C 1] [expr {$x + 0.165}] 17.3
+    set x [expr {$side * 6.5}]
+    rect m3 [expr {$x - 0.165}] [expr {[track_y C 5] - 0.165}] [expr {$x + 0.165}] 18.8
+    via2 $x [track_y C 5]
+}
+
+# Load resistors to the output links, above the top track of channel B
+foreach x {-0.585 0.585} { via1 $x 11.7; via2 $x 11.7 }
+
+# ------------------------------------------------------------
+# Supplies and taps
+# ------------------------------------------------------------
+
+rect m1 $left [expr {$vss_y - 0.24}] $right [expr {$vss_y + 0.24}]
+rect m1 $left [expr {$vdd_y - 0.24}] $right [expr {$vdd_y + 0.24}]
+
+proc tap {diffusion contact x1 x2 y} {
+    rect $diffusion $x1 [expr {$y - 0.205}] $x2 [expr {$y + 0.205}]
+    rect $contact [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+    rect li [expr {$x1 + 0.04}] [expr {$y - 0.085}] [expr {$x2 - 0.04}] [expr {$y + 0.085}]
+    rect mcon [expr {$x1 + 0.12}] [expr {$y - 0.085}] [expr {$x2 - 0.12}] [expr {$y + 0.085}]
+}
+
+tap psd psc [expr {$left + 0.3}] [expr {$right - 0.3}] $vss_y
+
+# The load resistors sit in a gap of the n-well
+foreach {x1 x2} [list $left -2.6 2.6 $right] {
+    rect nwell $x1 10.95 $x2 $height
+}
+tap nsd nsc [expr {$left + 0.4}] -2.9 $vdd_y
+tap nsd nsc 2.9 [expr {$right - 0.4}] $vdd_y
+
+# ------------------------------------------------------------
+# Channel A tracks
+# ------------------------------------------------------------
+
+# Each differential net has its partner's neighbours, mirrored: dip outp
+# tail outn din from the bottom, and the latch nodes well away from them
+segment      A 0 dip      -8.58   1.92
+segment      A 1 outp     -6.58   6.58
+segment      A 2 tail    -35.62   7.02
+segment      A 3 outn     -6.58   6.58
+segment      A 4 din      -1.92   8.58
+segment_pair A 5 dp      -10.02  -9.3
+segment      A 6 satail  -12.02  12.02
+segment_pair A 7 sp       -9.02  -8.3
+segment_pair A 0 platep  -19.02 -12.3
+segment_pair A 1 vinp    -19.6  -16.58
+segment_pair A 4 tapfp   -14.02 -12.58
+segment_pair A 3 taprp   -16.02 -14.58
+
+foreach {index net x1 x2} {
+    6 sx      23.92 24.98
+    6 rx      26.92 27.98
+    6 doneb   30.98 32.92
+    6 trackb  35.48 37.42
+    6 azx     40.42 41.48
+    6 slf     42.98 44.92
+    6 slr     47.48 49.42
+    5 enb     54.98 56.92
+    6 enx     55.42 59.92
+} { segment A $index $net $x1 $x2 }
+
+# ------------------------------------------------------------
+# Channel B tracks
+# ------------------------------------------------------------
+
+# Nested as in channel A: sp outp gp gn outn sn, then B6 kept empty
+# over the latch so that sn sees no more than sp does
+segment      B 0 sp       -9.8    8.8
+segment      B 1 outp     -1.65   1.65
+segment      B 2 gp       -6.8    6.8
+segment      B 3 gn       -6.8    6.8
+segment      B 4 outn     -1.65   1.65
+segment      B 5 sn       -8.8    9.8
+segment      B 7 azb      -6.4   39.98
+segment      B 8 lclk    -11.8   11.8
+segment      B 9 vbn     -31.75 -23.45
+segment_pair B 0 en      -18.8  -16.8
+segment_pair B 1 slf     -13.8  -12.8
+segment_pair B 2 slr     -15.8  -14.8
+segment_pair B 3 enb     -17.9  -17.8
+segment_pair B 4 slfb    -14.4  -13.3
+segment_pair B 5 slrb    -16.5  -15.3
+
+foreach {index net x1 x2} {
+    0 dpb     20.48 23.7
+    1 dp      20.7  31.2
+    2 dnb     21.98 26.7
+    3 dn      22.2  32.7
+    4 s       23.48 28.2
+    0 r       25.2  29.7
+    0 doneb   32.92 34.2
+    1 done    33.98 35.7
+    0 trackb  35.48 38.7
+    1 tmo     36.9  37.5
+    1 track   38.48 52.2
+    0 az      39.9  40.5
+    0 phfb    42.9  43.5
+    2 slf     42.98 46.2
+    0 phrb    47.4  48.0
+    2 slr     47.48 50.7
+    0 trackd1 51.98 53.7
+    1 trackd  53.48 59.7
+    0 smp     55.2  56.7
+    2 enb     54.98 62.7
+} { segment B $index $net $x1 $x2 }
+
+# ------------------------------------------------------------
+# Channel C tracks
+# ------------------------------------------------------------
+
+segment_pair C 0 outp     -6.62  -0.585
+segment_pair C 0 vinp    -19.6  -16.52
+segment_pair C 1 gp       -6.18  -2.35
+segment_pair C 1 tapfp   -13.94 -12.66
+segment_pair C 2 sp       -8.62  -7.62
+segment_pair C 2 taprp   -15.94 -14.66
+segment_pair C 3 dip     -11.02  -7.3
+segment_pair C 4 dp      -10.02  -9.3
+segment_pair C 5 platep  -18.44  -6.5
+
+foreach {index net x1 x2} {
+    0 s       23.48 25.42
+    0 r       26.48 28.42
+    0 dx      30.98 32.48
+    0 tkx     35.92 36.98
+    0 azb     39.98 41.92
+    0 lfx     43.42 44.48
+    0 lrx     47.92 48.98
+    0 enb     54.98 58.42
+    0 en      60.98 62.92
+} { segment C $index $net $x1 $x2 }
+
+# ------------------------------------------------------------
+# Links and buses
+# ------------------------------------------------------------
+
+# Slice outputs and latch nodes, mirrored; each link of a pair is drawn
+# as long as its partner
+link    -0.585 {A 1 B 1 C 0}
+link     0.585 [list A 3 B 4 C 0 at [track_y A 1]]
+link    -2.35  {B 2 C 1}
+link     2.35  [list B 3 C 1 at [track_y B 2]]
+link    -7.3   {A 0 C 3}
+link     7.3   [list A 4 C 3 at [track_y A 0]]
+link    -8.3   {A 7 B 0 C 2}
+link     8.3   {A 7 B 5 C 2}
+link    -9.3   {A 5 C 4 bus 6}
+link     9.3   {A 5 C 4 bus 7}
+
+# Input side: plates, taps, inputs and the drops from the buses
+link_pair -12.3 {A 0 C 5}
+link_pair -13.0 {A 4 C 1}
+link_pair -15.1 {A 3 C 2}
+link_pair -19.6 {A 1 C 0}
+link_pair -13.7 {B 1 bus 2}
+link_pair -14.4 {B 4 bus 3}
+link_pair -15.8 {B 2 bus 4}
+link_pair -16.5 {B 5 bus 5}
+link_pair -17.2 {B 0 bus 0}
+link_pair -17.9 {B 3 bus 1}
+
+# Logic row: drain straps, then the drops of dp and dn
+foreach {net x stops} {
+    dpb     20.48 {B 0}
+    dnb     21.98 {B 2}
+    s       23.48 {B 4}
+    r       26.48 {B 0}
+    q       29.48 {}
+    doneb   32.92 {B 0}
+    done    33.98 {B 1}
+    trackb  35.48 {B 0}
+    track   38.48 {B 1}
+    azb     39.98 {B 7}
+    slf     42.98 {B 2 bus 2}
+    slfb    45.98 {bus 3}
+    slr     47.48 {B 2 bus 4}
+    slrb    50.48 {bus 5}
+    trackd1 51.98 {B 0}
+    trackd  53.48 {B 1}
+    enb     54.98 {B 2 bus 1}
+    en      60.98 {bus 0}
+} { strap $net $x $stops }
+
+link 25.2 {B 1 bus 6}
+link 28.2 {B 3 bus 7}
+
+foreach {index x1 x2} {
+    0 -17.2 60.98
+    1 -17.9 54.98
+    2 -13.7 42.98
+    3 -14.4 45.98
+    4 -15.8 47.48
+    5 -16.5 50.48
+    6  -9.3 25.2
+    7   9.3 28.2
+} { bus $index $x1 $x2 }
+
+wire_pins
+
+# ------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------
+
+# phf and phr have no load in the slice and are labelled pieces only
+foreach {name layer x1 y1 x2 y2} [list \
+    vinp  m2 -19.785 [expr {[track_y A 1] - 0.13}] -19.4 [expr {[track_y A 1] + 0.13}] \
+    vinn  m2  19.4   [expr {[track_y A 1] - 0.13}] 19.785 [expr {[track_y A 1] + 0.13}] \
+    tapfp m2 -14.2   [expr {[track_y A 4] - 0.13}] -13.8 [expr {[track_y A 4] + 0.13}] \
+    tapfn m2  13.8   [expr {[track_y A 4] - 0.13}] 14.2  [expr {[track_y A 4] + 0.13}] \
+    taprp m2 -16.2   [expr {[track_y A 3] - 0.13}] -15.8 [expr {[track_y A 3] + 0.13}] \
+    taprn m2  15.8   [expr {[track_y A 3] - 0.13}] 16.2  [expr {[track_y A 3] + 0.13}] \
+    phf   m2  35.7   [expr {[track_y B 5] - 0.13}] 36.3  [expr {[track_y B 5] + 0.13}] \
+    phfb  m2  42.9   [expr {[track_y B 0] - 0.13}] 43.5  [expr {[track_y B 0] + 0.13}] \
+    phr   m2  37.7   [expr {[track_y B 5] - 0.13}] 38.3  [expr {[track_y B 5] + 0.13}] \
+    phrb  m2  47.4   [expr {[track_y B 0] - 0.13}] 48.0  [expr {[track_y B 0] + 0.13}] \
+    az    m2  39.9   [expr {[track_y B 0] - 0.13}] 40.5  [expr {[track_y B 0] + 0.13}] \
+    smp   m2  55.7   [expr {[track_y B 0] - 0.13}] 56.3  [expr {[track_y B 0] + 0.13}] \
+    lclk  m2  10.9   [expr {[track_y B 8] - 0.13}] 11.8  [expr {[track_y B 8] + 0.13}] \
+    tmo   m2  36.9   [expr {[track_y B 1] - 0.13}] 37.5  [expr {[track_y B 1] + 0.13}] \
+    vbn   m2 -24.4   [expr {[track_y B 9] - 0.13}] -23.45 [expr {[track_y B 9] + 0.13}] \
+    q     m3  29.315 6.0 29.645 6.6 \
+    done  m3  33.815 6.0 34.145 6.6 \
+    vdd   m1  $left  23.5 [expr {$left + 1.0}] 23.98 \
+    vss   m1  $left  0    [expr {$left + 1.0}] 0.48 \
+] { port_label $name $layer $x1 $y1 $x2 $y2 }
+
+# ------------------------------------------------------------
+# Output
+# ------------------------------------------------------------
+
+select top cell
+writeall force core_slice
+gds write core_slice.gds
+quit -noprompt
