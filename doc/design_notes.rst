@@ -181,8 +181,34 @@ short removed.
 17 Bottom-plate margin of one delay stage
 =========================================
 
-The auto-zero window closed one delay stage before the input gates, so at ss
-the auto-zero switches were barely off when the input gates began to turn off.
-The auto-zero window now closes on the undelayed clock, two stages ahead of
-the input gates. The history bench prints the gap from the auto-zero switch
-turning off to the first tenth of the input gate swing, 0.26 ns at ss.
+The auto-zero window closed one delay stage before the input gates, and the
+slice's auto-zero gate was a 0.84 um NAND driving 10 um of switch gates, so at
+ss the auto-zero switches were barely off when the input gates began to turn
+off. The slice's auto-zero NAND is now 2 um (1.5 um pull-ups) and its input
+gate drivers were resized with it. The history bench prints the gap from the
+auto-zero switch turning off to the first tenth of the input gate swing,
+0.19 ns at ss. Closing the auto-zero window on the undelayed clock instead
+gave 0.26 ns but cost 0.8 mV of sample memory at ss, because the sampling
+instant moved a stage earlier and shortened the track phase, so it was not
+kept.
+
+18 Coarser staircase time step
+==============================
+
+A staircase run with a 50 ps step instead of 10 ps gave the same codes at tt
+and ff but not at ss, where the steps at +-412.5 mV took the next code
+(error_full 1.25 against 0.75 LSB). The staircase keeps its 10 ps step.
+
+19 Extreme full-range thresholds at ff
+======================================
+
+With every other row met, the staircase at ff reads +-712.5 mV one code too
+far out (error_full 1.25 LSB), so the +-725 mV thresholds sit more than
+12.5 mV toward mid-scale. The reference drop through the 5 ohm sources
+accounts for 8.2 mV of it (span 0.791 V). Slice 15 alone on a static input,
+in a copy of the offset bench, decides at 707.3 mV at ff, 713.2 mV at tt and
+717.3 mV at ss, against 716.8, 717.8 and 718.5 mV expected from the span, so
+the slice itself adds 9.5 mV at ff. Its cause has not been traced. Larger
+ladder switches (6/8 um) were tried for the settling at ss and gave 8 bad
+steps in an ss staircase at a 50 ps step, where the 3/4 um switches gave
+none at the same step, so they were not kept.

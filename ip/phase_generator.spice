@@ -70,7 +70,7 @@ xd7     ck6   ck7   vdd vss pg_delay l=0.15
 xd8     ck7   ck8   vdd vss pg_delay l=0.15
 
 * track windows, closed at the sampling instant then the input gates
-xaz     ck    ck    az1   vdd vss pg_nand2
+xaz     ck    ck1   az1   vdd vss pg_nand2
 xazd    az1   az0   vdd vss pg_inv wn=1.3  wp=2.6
 xazo    az0   az    vdd vss pg_inv wn=4.0  wp=8.0
 xsm     ck    ck2   smp1  vdd vss pg_nand2
