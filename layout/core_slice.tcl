@@ -12,24 +12,33 @@ snap internal
 # Floorplan
 # ------------------------------------------------------------
 
-# From the bottom: vss rail, channel A, nmos row, channel B, pmos row,
-# channel C, capacitors over the vdd rail. Tracks are metal2, links between
-# channels metal3, and the long control lines metal4 buses.
+# From the bottom: the logic strip (its vdd rail, channel F, pmos, channel
+# E, nmos, channel D) hanging from the shared vss rail, then channel A, nmos
+# row, channel B, pmos row, channel C, capacitors over the vdd rail. Tracks
+# are metal2, links between channels metal3, and the ladder and input
+# switch controls cross to the right bank on metal4 buses.
 
+set bottom    -9.805
 set height    24.15
-set left     -36.6
-set right     64.2
+set left     -28.5
+set right     30.0
 set vss_y      0.24
 set vdd_y     23.74
 set nmos_base  4.2
 set pmos_base 11.6
 set cap_y     21.3
 
-array set track_base  {A 0.95  B 7.0  C 14.6}
+# The strip nmos hang from a fixed top edge and the pmos stand on a fixed
+# bottom edge, so that their gate contacts face channel E
+set strip_vdd_y  -9.42
+set strip_ntop   -1.0
+set strip_pbase  -8.295
+
+array set track_base  {A 0.95  B 7.0  C 14.6  D -0.77  E -5.54  F -8.95}
 set track_pitch 0.46
 
-# Buses en enb slf slfb slr slrb dp dn, spread to keep their coupling low
-set bus_levels {4.8 6.2 7.6 9.0 10.4 11.6 13.5 15.0}
+# Buses en enb slf slfb slr slrb, spread to keep their coupling low
+set bus_levels {4.8 6.2 7.6 9.0 10.4 11.6}
 
 # ------------------------------------------------------------
 # Drawing helpers
@@ -100,41 +109,66 @@ set serial 0
 array set made {}
 
 proc transistor {model w l nf x row strips gate} {
-    global nmos_base pmos_base vss_y vdd_y pins serial made strip_top
-    if {$row eq "n"} {set contacts {topc 1 botc 0}} else {set contacts {topc 0 botc 1}}
-    set key "$model $w $l $nf $row"
+    global nmos_base pmos_base vss_y vdd_y strip_vdd_y strip_ntop strip_pbase
+    global pins serial made strip_top strip_nbottom strip_ptop
+    if {$row in {n ln}} {set contacts {topc 1 botc 0}} else {set contacts {topc 0 botc 1}}
+    set key "$model $w $l $nf [string index $row end]"
     if {![info exists made($key)]} {
         set made($key) [magic::gencell_makecell sky130::sky130_fd_pr__$model \
             w $w l $l nf $nf guard 0 {*}$contacts]
         load core_slice
     }
     # The generator's cells sit off centre when they have one gate contact;
-    # these offsets of the diffusion and the contact were read from its cells
-    if {$row eq "n"} {
-        set y [expr {$nmos_base + $w / 2.0 + 0.155}]
-        set bottom $nmos_base
-        set pad [expr {$nmos_base + $w + 0.275}]
-    } else {
-        set y [expr {$pmos_base + $w / 2.0 - 0.18}]
-        set bottom $pmos_base
-        set pad [expr {$pmos_base - 0.32}]
+    # these offsets of the diffusion and the contact were read from its
+    # cells. The strip places the same cells upside down.
+    set orient 0
+    switch $row {
+        n {
+            set y [expr {$nmos_base + $w / 2.0 + 0.155}]
+            set bottom $nmos_base
+            set pad [expr {$nmos_base + $w + 0.275}]
+        }
+        p {
+            set y [expr {$pmos_base + $w / 2.0 - 0.18}]
+            set bottom $pmos_base
+            set pad [expr {$pmos_base - 0.32}]
+        }
+        ln {
+            set orient v
+            set bottom [expr {$strip_ntop - $w}]
+            set y [expr {$strip_ntop - $w / 2.0 - 0.155}]
+            set pad [expr {$bottom - 0.275}]
+        }
+        lp {
+            set orient v
+            set bottom $strip_pbase
+            set y [expr {$strip_pbase + $w / 2.0 + 0.18}]
+            set pad [expr {$strip_pbase + $w + 0.32}]
+        }
     }
-    place $made($key) m[incr serial] $x $y
+    place $made($key) m[incr serial] $x $y $orient
     set top [expr {$bottom + $w}]
     set pitch [expr {$l + 0.29}]
 
     for {set k 0} {$k <= $nf} {incr k} {
         set sx [expr {$x + ($k - $nf / 2.0) * $pitch}]
+        set key [format %.3f $sx]
         set net [lindex $strips $k]
-        if {$net eq "vss"} {
-            rect m1 [expr {$sx - 0.13}] $vss_y [expr {$sx + 0.13}] $bottom
-        } elseif {$net eq "vdd"} {
-            rect m1 [expr {$sx - 0.13}] $top [expr {$sx + 0.13}] $vdd_y
-        } elseif {$row eq "n"} {
-            lappend pins [list A $net $sx $top]
-            set strip_top([format %.3f $sx]) $top
-        } else {
-            lappend pins [list C $net $sx $bottom]
+        switch $row {
+            n  {set rail $vss_y;       set end $bottom; set chan A; set pin $top}
+            p  {set rail $vdd_y;       set end $top;    set chan C; set pin $bottom}
+            ln {set rail $vss_y;       set end $top;    set chan D; set pin $bottom}
+            lp {set rail $strip_vdd_y; set end $bottom; set chan F; set pin $top}
+        }
+        if {$net in {vss vdd}} {
+            rect m1 [expr {$sx - 0.13}] [expr {min($rail, $end)}] [expr {$sx + 0.13}] [expr {max($rail, $end)}]
+            continue
+        }
+        lappend pins [list $chan $net $sx $pin]
+        switch $row {
+            n  {set strip_top($key) $top}
+            ln {set strip_nbottom($key) $bottom}
+            lp {set strip_ptop($key) $top}
         }
     }
 
@@ -146,7 +180,7 @@ proc transistor {model w l nf x row strips gate} {
         rect m1 [expr {$x - $l / 2.0 - 0.26}] [expr {$top - 0.2}] \
                 [expr {$x + $l / 2.0 + 0.26}] [expr {$pad + 0.115}]
     } else {
-        lappend pins [list B $gate $x $pad]
+        lappend pins [list [expr {$row in {n p} ? "B" : "E"}] $gate $x $pad]
     }
 }
 
@@ -231,6 +265,18 @@ proc strap {net x stops} {
     link $x [concat $stops [list at $low at $high]]
 }
 
+# The strip's straps run from the nmos strip's foot to the pmos strip's
+# head across channel E
+proc strip_strap {net x stops} {
+    global strip_nbottom strip_ptop strapped
+    set key [format %.3f $x]
+    set strapped($net,$key) 1
+    set high [expr {$strip_nbottom($key) + 0.2}]
+    set low [expr {$strip_ptop($key) - 0.2}]
+    foreach y [list $low $high] { via1 $x $y; via2 $x $y }
+    link $x [concat $stops [list at $low at $high]]
+}
+
 proc bus {index x1 x2} {
     set y [bus_y $index]
     rect m4 [expr {$x1 - 0.165}] [expr {$y - 0.165}] [expr {$x2 + 0.165}] [expr {$y + 0.165}]
@@ -287,21 +333,19 @@ foreach side {-1 1} {
 # Analog devices, mirrored
 # ------------------------------------------------------------
 
-# Latch core, dual-rail inverter and latch tail
+# Latch core and latch tail; the dual-rail inverters are in the strip
 mirrored nfet_01v8      2    0.15 1 -8.8  n {sp dip}                          sn
-mirrored nfet_01v8      1    0.15 1 -9.8  n {dp vss}                          sp
 mirrored nfet_01v8      1.5  0.15 1 -10.8 n {satail vss}                      lclk
 mirrored pfet_01v8      2    0.15 1 -7.4  p {sp vdd}                          sn
 mirrored pfet_01v8      1    0.15 1 -8.4  p {sp vdd}                          lclk
-mirrored pfet_01v8      1    0.15 1 -9.8  p {dp vdd}                          sp
 mirrored pfet_01v8      1    0.15 1 -10.8 p {dip vdd}                         lclk
 mirrored nfet_01v8      1.5  0.15 1 -11.8 n {satail vss}                      lclk
 
 # Preamplifier tail, auto-zero switches
-# Both tail halves sit at the left end, beyond the ladder and input
-# switches, so that those switches are next to the plates on both sides
+# The tail halves sit at the ends, beyond the ladder and input switches,
+# so that those switches are next to the plates on both sides
 transistor nfet_01v8    2    1    6 -23.45 n {vss tail vss tail vss tail vss} vbn
-transistor nfet_01v8    2    1    6 -31.75 n {vss tail vss tail vss tail vss} vbn
+transistor nfet_01v8    2    1    6  23.45 n {vss tail vss tail vss tail vss} vbn
 mirrored pfet_01v8      2    0.15 1 -3.4  p {gp outp}                         azb
 mirrored pfet_01v8      2    0.15 1 -4.4  p {outp gp}                         azb
 mirrored pfet_01v8      2    0.15 1 -5.4  p {gp outp}                         azb
@@ -320,36 +364,46 @@ mirrored nfet_01v8_lvt  2    0.15 1 -18.8 n {platep vinp}                     en
 mirrored pfet_01v8_lvt  2    0.35 4 -17.8 p {vinp platep vinp platep vinp}    enb
 
 # ------------------------------------------------------------
-# Logic row
+# Logic strip
 # ------------------------------------------------------------
 
-# One column per gate input: the nmos below, the pmos above, one gate net.
-# Set-reset latch, output inverter and done detector first, then the
-# track gating. A new gate is a new column, its strap and its tracks.
-set column 20.7
+# One column per gate input: the nmos above, the pmos below, one gate net.
+# Ladder select at the left, then the dual-rail inverters, set-reset latch,
+# output inverter and done detector under the latch core, where sp and sn
+# come down, then the track gating, auto-zero and input gate drive. Wide
+# devices are split over two columns to keep the strip low.
+set column -25.5
 set column_pitch 1.5
 foreach {gate nmos pmos} {
-    dp      {dpb vss 0.42}      {dpb vdd 0.84}
-    dn      {dnb vss 0.42}      {dnb vdd 0.84}
+    phfb    {slf vss 1}         {slf lfx 2}
+    phfb    {}                  {lfx slf 2}
+    track   {vss slf 1}         {lfx vdd 2}
+    track   {}                  {vdd lfx 2}
+    slf     {slfb vss 1.5}      {slfb vdd 1.5}
+    slf     {}                  {vdd slfb 1.5}
+    phrb    {slr vss 1}         {slr lrx 2}
+    phrb    {}                  {lrx slr 2}
+    track   {vss slr 1}         {lrx vdd 2}
+    track   {}                  {vdd lrx 2}
+    slr     {slrb vss 1.5}      {slrb vdd 1.5}
+    slr     {}                  {vdd slrb 1.5}
+    sp      {vss dp 1}          {vdd dp 1}
+    dp      {vss dpb 0.42}      {vdd dpb 0.84}
     dpb     {s sx 0.84}         {s vdd 0.84}
     r       {sx vss 0.84}       {vdd s 0.84}
-    dnb     {r rx 0.84}         {r vdd 0.84}
-    s       {rx vss 0.84}       {vdd r 0.84}
     r       {q vss 1}           {q vdd 2}
+    s       {vss rx 0.84}       {r vdd 0.84}
+    dnb     {rx r 0.84}         {vdd r 0.84}
+    dn      {dnb vss 0.42}      {dnb vdd 0.84}
     dp      {doneb vss 0.42}    {dx vdd 1.26}
     dn      {vss doneb 0.42}    {dx doneb 1.26}
     doneb   {done vss 0.84}     {done vdd 1.68}
+    sn      {vss dn 1}          {vdd dn 1}
     done    {trackb vss 0.84}   {trackb tkx 2}
     tmo     {vss trackb 0.84}   {tkx vdd 2}
     trackb  {track vss 1}       {track vdd 2}
     az      {azb azx 2}         {azb vdd 1.5}
     track   {azx vss 2}         {vdd azb 1.5}
-    phfb    {slf vss 1}         {slf lfx 4}
-    track   {vss slf 1}         {lfx vdd 4}
-    slf     {slfb vss 1.5}      {slfb vdd 3}
-    phrb    {slr vss 1}         {slr lrx 4}
-    track   {vss slr 1}         {lrx vdd 4}
-    slr     {slrb vss 1.5}      {slrb vdd 3}
     track   {trackd1 vss 0.65}  {trackd1 vdd 1.3}
     trackd1 {trackd vss 0.65}   {trackd vdd 1.3}
     smp     {enb enx 1.5}       {enb vdd 2}
@@ -360,10 +414,10 @@ foreach {gate nmos pmos} {
     enb     {}                  {vdd en 2}
 } {
     if {[llength $nmos]} {
-        transistor nfet_01v8 [lindex $nmos 2] 0.15 1 $column n [lrange $nmos 0 1] $gate
+        transistor nfet_01v8 [lindex $nmos 2] 0.15 1 $column ln [lrange $nmos 0 1] $gate
     }
     if {[llength $pmos]} {
-        transistor pfet_01v8 [lindex $pmos 2] 0.15 1 $column p [lrange $pmos 0 1] $gate
+        transistor pfet_01v8 [lindex $pmos 2] 0.15 1 $column lp [lrange $pmos 0 1] $gate
     }
     set column [expr {$column + $column_pitch}]
 }
@@ -446,6 +500,15 @@ foreach {x1 x2} [list $left -2.6 2.6 $right] {
 tap nsd nsc [expr {$left + 0.4}] -2.9 $vdd_y
 tap nsd nsc 2.9 [expr {$right - 0.4}] $vdd_y
 
+# Strip rail, its well and its ties up to the vdd rail at both ends
+rect m1 $left [expr {$strip_vdd_y - 0.15}] $right [expr {$strip_vdd_y + 0.15}]
+rect nwell $left $bottom $right -5.7
+tap nsd nsc [expr {$left + 0.4}] [expr {$right - 0.4}] $strip_vdd_y
+foreach x [list [expr {$left + 0.5}] [expr {$right - 0.5}]] {
+    foreach y [list $strip_vdd_y $vdd_y] { via1 $x $y; via2 $x $y }
+    link $x [list at $strip_vdd_y at $vdd_y]
+}
+
 # ------------------------------------------------------------
 # Channel A tracks
 # ------------------------------------------------------------
@@ -454,10 +517,9 @@ tap nsd nsc 2.9 [expr {$right - 0.4}] $vdd_y
 # tail outn din from the bottom, and the latch nodes well away from them
 segment      A 0 dip      -8.58   1.92
 segment      A 1 outp     -6.58   6.58
-segment      A 2 tail    -35.62   7.02
+segment      A 2 tail    -26.03  26.03
 segment      A 3 outn     -6.58   6.58
 segment      A 4 din      -1.92   8.58
-segment_pair A 5 dp      -10.02  -9.3
 segment      A 6 satail  -12.02  12.02
 segment_pair A 7 sp       -9.02  -8.3
 segment_pair A 0 platep  -19.02 -12.3
@@ -465,62 +527,28 @@ segment_pair A 1 vinp    -19.6  -16.58
 segment_pair A 4 tapfp   -14.02 -12.58
 segment_pair A 3 taprp   -16.02 -14.58
 
-foreach {index net x1 x2} {
-    6 sx      23.92 24.98
-    6 rx      26.92 27.98
-    6 doneb   30.98 32.92
-    6 trackb  35.48 37.42
-    6 azx     40.42 41.48
-    6 slf     42.98 44.92
-    6 slr     47.48 49.42
-    5 enb     54.98 56.92
-    6 enx     55.42 59.92
-} { segment A $index $net $x1 $x2 }
-
 # ------------------------------------------------------------
 # Channel B tracks
 # ------------------------------------------------------------
 
 # Nested as in channel A: sp outp gp gn outn sn, then B6 kept empty
 # over the latch so that sn sees no more than sp does
-segment      B 0 sp       -9.8    8.8
+segment      B 0 sp       -8.3    8.8
 segment      B 1 outp     -1.65   1.65
 segment      B 2 gp       -6.8    6.8
 segment      B 3 gn       -6.8    6.8
 segment      B 4 outn     -1.65   1.65
-segment      B 5 sn       -8.8    9.8
-segment      B 7 azb      -6.4   39.98
+segment      B 5 sn       -8.8    8.3
+segment      B 7 azb      -6.4   11.0
 segment      B 8 lclk    -11.8   11.8
-segment      B 9 vbn     -31.75 -23.45
-segment_pair B 0 en      -18.8  -16.8
+segment      B 9 vbn     -23.45  23.45
+segment_pair B 0 en      -18.8  -16.72
 segment_pair B 1 slf     -13.8  -12.8
 segment_pair B 2 slr     -15.8  -14.8
-segment_pair B 3 enb     -17.9  -17.8
+segment      B 3 enb     -17.9  -17.8
+segment      B 3 enb      17.8   20.78
 segment_pair B 4 slfb    -14.4  -13.3
 segment_pair B 5 slrb    -16.5  -15.3
-
-foreach {index net x1 x2} {
-    0 dpb     20.48 23.7
-    1 dp      20.7  31.2
-    2 dnb     21.98 26.7
-    3 dn      22.2  32.7
-    4 s       23.48 28.2
-    0 r       25.2  29.7
-    0 doneb   32.92 34.2
-    1 done    33.98 35.7
-    0 trackb  35.48 38.7
-    1 tmo     36.9  37.5
-    1 track   38.48 52.2
-    0 az      39.9  40.5
-    0 phfb    42.9  43.5
-    2 slf     42.98 46.2
-    0 phrb    47.4  48.0
-    2 slr     47.48 50.7
-    0 trackd1 51.98 53.7
-    1 trackd  53.48 59.7
-    0 smp     55.2  56.7
-    2 enb     54.98 62.7
-} { segment B $index $net $x1 $x2 }
 
 # ------------------------------------------------------------
 # Channel C tracks
@@ -533,20 +561,64 @@ segment_pair C 1 tapfp   -13.94 -12.66
 segment_pair C 2 sp       -8.62  -7.62
 segment_pair C 2 taprp   -15.94 -14.66
 segment_pair C 3 dip     -11.02  -7.3
-segment_pair C 4 dp      -10.02  -9.3
 segment_pair C 5 platep  -18.44  -6.5
 
-foreach {index net x1 x2} {
-    0 s       23.48 25.42
-    0 r       26.48 28.42
-    0 dx      30.98 32.48
-    0 tkx     35.92 36.98
-    0 azb     39.98 41.92
-    0 lfx     43.42 44.48
-    0 lrx     47.92 48.98
-    0 enb     54.98 58.42
-    0 en      60.98 62.92
-} { segment C $index $net $x1 $x2 }
+# ------------------------------------------------------------
+# Strip channels
+# ------------------------------------------------------------
+
+foreach {chan index net x1 x2} {
+    D 0 slf     -25.72 -22.28
+    D 0 slr     -16.72 -13.28
+    D 0 sx       -4.28  -3.22
+    D 0 rx        0.22   1.28
+    D 0 doneb     4.28   6.22
+    D 0 trackb   10.28  12.22
+    D 0 azx      15.22  16.28
+    D 0 enb      20.78  22.72
+    D 1 enx      21.22  25.72
+
+    E 0 phfb    -25.5  -24.0
+    E 0 track   -22.5  -12.0
+    D 1 track   -12.4   13.28
+    E 0 track    13.28  18.0
+    E 0 trackd   19.28  25.5
+    E 1 slf     -25.72 -18.0
+    E 1 slr     -16.72  -9.0
+    E 1 dp       -7.28   4.5
+    E 1 sn        8.3    9.0
+    E 1 az       15.0   15.0
+    E 1 smp      21.0   22.5
+    E 2 slfb    -20.5  -19.72
+    E 2 phrb    -16.5  -15.0
+    E 2 s        -4.72   0.0
+    E 2 dn        3.0    9.22
+    E 2 trackb   10.28  13.5
+    E 2 trackd1  17.78  19.5
+    E 2 enb      20.78  28.5
+    E 3 dpb      -5.78  -4.5
+    E 3 r        -3.0    1.72
+    E 3 doneb     6.22   7.5
+    E 3 azb      11.0   14.78
+    E 4 sp       -8.3   -7.5
+    E 4 dnb       1.5    2.78
+    E 4 done      7.28  10.5
+    E 4 tmo      12.0   12.0
+
+    F 0 slf     -25.72 -23.78
+    F 0 slfb    -19.72 -17.78
+    F 0 slr     -16.72 -14.78
+    F 0 slrb    -10.72  -8.78
+    F 0 dx        4.28   5.78
+    F 0 azb      14.78  16.72
+    F 0 enb      20.78  24.22
+    F 0 en       26.78  28.72
+    F 1 lfx     -25.28 -20.78
+    F 1 lrx     -16.28 -11.78
+    F 1 s        -4.72  -2.78
+    F 1 r        -0.22   1.72
+    F 1 tkx      10.72  11.78
+} { segment $chan $index $net $x1 $x2 }
 
 # ------------------------------------------------------------
 # Links and buses
@@ -560,57 +632,60 @@ link    -2.35  {B 2 C 1}
 link     2.35  [list B 3 C 1 at [track_y B 2]]
 link    -7.3   {A 0 C 3}
 link     7.3   [list A 4 C 3 at [track_y A 0]]
-link    -8.3   {A 7 B 0 C 2}
-link     8.3   {A 7 B 5 C 2}
-link    -9.3   {A 5 C 4 bus 6}
-link     9.3   {A 5 C 4 bus 7}
+link    -8.3   [list A 7 B 0 C 2 E 4 at [track_y E 1]]
+link     8.3   {A 7 B 5 C 2 E 1}
 
 # Input side: plates, taps, inputs and the drops from the buses
-link_pair -12.3 {A 0 C 5}
-link_pair -13.0 {A 4 C 1}
-link_pair -15.1 {A 3 C 2}
-link_pair -19.6 {A 1 C 0}
-link_pair -13.7 {B 1 bus 2}
-link_pair -14.4 {B 4 bus 3}
-link_pair -15.8 {B 2 bus 4}
-link_pair -16.5 {B 5 bus 5}
-link_pair -17.2 {B 0 bus 0}
-link_pair -17.9 {B 3 bus 1}
+link_pair -12.3  {A 0 C 5}
+link_pair -13.0  {A 4 C 1}
+link_pair -15.1  {A 3 C 2}
+link_pair -19.6  {A 1 C 0}
+link_pair -13.7  {B 1 bus 2}
+link_pair -14.4  {B 4 bus 3}
+link_pair -15.8  {B 2 bus 4}
+link_pair -16.5  {B 5 bus 5}
+link_pair -16.72 {B 0 bus 0}
+link      -17.9  {B 3 bus 1}
 
-# Logic row: drain straps, then the drops of dp and dn
+# Strip: drain straps, some running on up to the buses or the switches
 foreach {net x stops} {
-    dpb     20.48 {B 0}
-    dnb     21.98 {B 2}
-    s       23.48 {B 4}
-    r       26.48 {B 0}
-    q       29.48 {}
-    doneb   32.92 {B 0}
-    done    33.98 {B 1}
-    trackb  35.48 {B 0}
-    track   38.48 {B 1}
-    azb     39.98 {B 7}
-    slf     42.98 {B 2 bus 2}
-    slfb    45.98 {bus 3}
-    slr     47.48 {B 2 bus 4}
-    slrb    50.48 {bus 5}
-    trackd1 51.98 {B 0}
-    trackd  53.48 {B 1}
-    enb     54.98 {B 2 bus 1}
-    en      60.98 {bus 0}
-} { strap $net $x $stops }
+    slf     -25.72 {E 1 bus 2}
+    slfb    -19.72 {E 2}
+    slr     -16.72 {E 1}
+    slrb    -10.72 {bus 5}
+    dp       -7.28 {E 1}
+    dpb      -5.78 {E 3}
+    s        -4.72 {E 2}
+    q        -1.72 {}
+    r         1.72 {E 3}
+    dnb       2.78 {E 4}
+    doneb     6.22 {E 3}
+    done      7.28 {E 4}
+    dn        9.22 {E 2}
+    trackb   10.28 {E 2}
+    track    13.28 {E 0 D 1}
+    azb      14.78 {E 3}
+    trackd1  17.78 {E 2}
+    trackd   19.28 {E 0}
+    enb      20.78 {E 2 bus 1 B 3}
+    en       26.78 {bus 0}
+} { strip_strap $net $x $stops }
 
-link 25.2 {B 1 bus 6}
-link 28.2 {B 3 bus 7}
+# Risers where the strap itself would meet a link of the latch
+link -20.5  {E 2 bus 3}
+link -11.5  {E 1 bus 4}
+link  11.0  {E 3 B 7}
+
+# track passes under the latch on D1, away from dp and the set-reset nets
+link -12.4  {E 0 D 1}
 
 foreach {index x1 x2} {
-    0 -17.2 60.98
-    1 -17.9 54.98
-    2 -13.7 42.98
-    3 -14.4 45.98
-    4 -15.8 47.48
-    5 -16.5 50.48
-    6  -9.3 25.2
-    7   9.3 28.2
+    0 -16.72 26.78
+    1 -17.9  20.78
+    2 -25.72 13.7
+    3 -20.5  14.4
+    4 -15.8  15.8
+    5 -16.5  16.5
 } { bus $index $x1 $x2 }
 
 wire_pins
@@ -627,17 +702,17 @@ foreach {name layer x1 y1 x2 y2} [list \
     tapfn m2  13.8   [expr {[track_y A 4] - 0.13}] 14.2  [expr {[track_y A 4] + 0.13}] \
     taprp m2 -16.2   [expr {[track_y A 3] - 0.13}] -15.8 [expr {[track_y A 3] + 0.13}] \
     taprn m2  15.8   [expr {[track_y A 3] - 0.13}] 16.2  [expr {[track_y A 3] + 0.13}] \
-    phf   m2  35.7   [expr {[track_y B 5] - 0.13}] 36.3  [expr {[track_y B 5] + 0.13}] \
-    phfb  m2  42.9   [expr {[track_y B 0] - 0.13}] 43.5  [expr {[track_y B 0] + 0.13}] \
-    phr   m2  37.7   [expr {[track_y B 5] - 0.13}] 38.3  [expr {[track_y B 5] + 0.13}] \
-    phrb  m2  47.4   [expr {[track_y B 0] - 0.13}] 48.0  [expr {[track_y B 0] + 0.13}] \
-    az    m2  39.9   [expr {[track_y B 0] - 0.13}] 40.5  [expr {[track_y B 0] + 0.13}] \
-    smp   m2  55.7   [expr {[track_y B 0] - 0.13}] 56.3  [expr {[track_y B 0] + 0.13}] \
+    phf   m2 -27.3   [expr {[track_y B 5] - 0.13}] -26.7 [expr {[track_y B 5] + 0.13}] \
+    phfb  m2 -25.05  [expr {[track_y E 0] - 0.13}] -24.45 [expr {[track_y E 0] + 0.13}] \
+    phr   m2 -26.3   [expr {[track_y B 5] - 0.13}] -25.7 [expr {[track_y B 5] + 0.13}] \
+    phrb  m2 -16.05  [expr {[track_y E 2] - 0.13}] -15.45 [expr {[track_y E 2] + 0.13}] \
+    az    m2  14.85  [expr {[track_y E 1] - 0.13}] 15.15 [expr {[track_y E 1] + 0.13}] \
+    smp   m2  21.45  [expr {[track_y E 1] - 0.13}] 22.05 [expr {[track_y E 1] + 0.13}] \
     lclk  m2  10.9   [expr {[track_y B 8] - 0.13}] 11.8  [expr {[track_y B 8] + 0.13}] \
-    tmo   m2  36.9   [expr {[track_y B 1] - 0.13}] 37.5  [expr {[track_y B 1] + 0.13}] \
+    tmo   m2  11.85  [expr {[track_y E 4] - 0.13}] 12.15 [expr {[track_y E 4] + 0.13}] \
     vbn   m2 -24.4   [expr {[track_y B 9] - 0.13}] -23.45 [expr {[track_y B 9] + 0.13}] \
-    q     m3  29.315 6.0 29.645 6.6 \
-    done  m3  33.815 6.0 34.145 6.6 \
+    q     m3 -1.885  -4.5 -1.555 -3.9 \
+    done  m3  7.115  -4.5 7.445  -3.9 \
     vdd   m1  $left  23.5 [expr {$left + 1.0}] 23.98 \
     vss   m1  $left  0    [expr {$left + 1.0}] 0.48 \
 ] { port_label $name $layer $x1 $y1 $x2 $y2 }
