@@ -212,3 +212,58 @@ the slice itself adds 9.5 mV at ff. Its cause has not been traced. Larger
 ladder switches (6/8 um) were tried for the settling at ss and gave 8 bad
 steps in an ss staircase at a 50 ps step, where the 3/4 um switches gave
 none at the same step, so they were not kept.
+
+20 Range threshold inside the converter at ss
+=============================================
+
+The history bench compares each range comparator's gate difference at its
+latch edge inside the converter with a copy of the range path alone on the
+same sources, at +-375 mV after full-range and after reduced-range samples.
+The row range_in_converter allows 2 mV. The attempts below were design runs
+of the history bench at ss on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Worst shift at ss (mV)
+   * - 1
+     - range string of its own, range latch two stages earlier, core latch
+       on the third delay tap
+     - 20.7
+   * - 2
+     - attempt 1 with the faster track gating and the 2 kohm full string
+     - 13.6
+   * - 3
+     - attempt 2 with the core latch on the second tap, the faster ladder
+       select drivers and 8 um auto-zero switches
+     - 9.4
+   * - 4
+     - attempt 3 with the auto-zero window back on the first delay tap
+     - 8.2
+
+Samplers of twice the width (22.8 mV) and a plate short during the gate
+return (42.2 mV) made it worse. At tt and ff the same bench gives 1.0 and
+1.1 mV. What is left at ss is the input-bus residue after a full-scale jump,
+which the range comparators sample at the same instant as the core, so the
+row cannot be met there without a longer track phase or a faster bus.
+
+21 Extracted slice in the converter
+===================================
+
+The drawn slice passes DRC, LVS and the decision row (0.80 ns at ss and
+-40 C, against 0.43 ns on the schematic), but with its extracted netlist in
+all fifteen places the history bench gives 46 mV of sample memory at tt and
+27 mV at ss, and the full string reads 31.6 mV short at ss. Two causes were
+found in the extraction. The preamplifier gates couple unequally to the
+latch's regeneration nodes (gp to sp 0.86 fF, gn to sn 0.61 fF, gp to sn
+0.09 fF, gn to sp 0.24 fF), and the latch resets one delay stage after the
+sampling instant, when the gates float, so the previous decision is written
+onto the held sample as a differential kick of about 14 mV. The ladder
+select lines and plates carry 13 to 22 fF of wiring each, so the ladder
+reaches the plates later and the plates' kick on the string is larger. A
+first floorplan with the logic in one row to the side gave 1.16 ns in the
+decision bench and 148 mV of sample memory at ss; moving the latch logic
+into a strip under the latch brought the decision to 0.80 ns but left the
+couplings. The converter's rows therefore still run on the schematic.
