@@ -51,7 +51,7 @@ STAIRCASE_RUN := $(BUILD)/signoff/cuarta_flash.sim.staircase/spec/staircase/tt
 converter: deps encoder layout
 	signoff sim signoff/cuarta_flash.toml staircase --corner tt
 	$(PYTHON) tools/plot_staircase.py $(STAIRCASE_RUN)/staircase.rec $(BUILD)/staircase_tt.png \
-	    --title "Staircase at tt, 250 MS/s, extracted core slices"
+	    --title "Staircase at tt, 250 MS/s, schematic"
 
 # ------------------------------------------------------------
 # Longer runs, outside CI

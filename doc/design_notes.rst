@@ -260,7 +260,10 @@ found in the extraction. The preamplifier gates couple unequally to the
 latch's regeneration nodes (gp to sp 0.86 fF, gn to sn 0.61 fF, gp to sn
 0.09 fF, gn to sp 0.24 fF), and the latch resets one delay stage after the
 sampling instant, when the gates float, so the previous decision is written
-onto the held sample as a differential kick of about 14 mV. The ladder
+onto the held sample as a differential kick of about 14 mV. With the eight
+capacitors between the gates and the latch nodes (sp, sn, dip, din) taken
+out of the extracted netlist, the history bench at tt gives 5.9 mV of
+memory instead of 46 mV, against 0.6 mV on the schematic. The ladder
 select lines and plates carry 13 to 22 fF of wiring each, so the ladder
 reaches the plates later and the plates' kick on the string is larger. A
 first floorplan with the logic in one row to the side gave 1.16 ns in the

@@ -125,11 +125,14 @@ converter at ss and tt, raised C4 to C6.
      - Track phase lengthened by about 0.4 ns at ss: earlier range latch and
        core latch, ladder select lines two stages sooner, faster track
        gating, 8 um auto-zero switches.
-     - project row sample_memory, at most 6.25 mV at tt, ss and ff.
+     - project row sample_memory, at most 6.25 mV at tt, ss and ff (3.8 mV
+       at ss, schematic).
    * - C6
      - The auto-zero window closed one delay stage before the input gates,
        leaving 30 to 65 ps at ss before the input gates kicked the plates.
      - hidden margin loss
-     - The auto-zero window closes on the undelayed clock, two stages ahead.
-     - project row bottom_plate_gap, at least 0.1 ns at ss, printed at every
-       corner.
+     - The slice's auto-zero gate (0.84 to 2 um) and input gate drivers were
+       upsized, so its auto-zero switches turn off sooner after the window
+       closes.
+     - project row bottom_plate_gap, at least 0.1 ns at ss (0.19 ns),
+       printed at every corner.

@@ -9,9 +9,10 @@ The figures below were simulated in ngspice 45 with the sky130A models through
 ``signoff``. Each row names its run and whether it comes from the schematic
 netlists or the extracted core slice. Two kinds of run made them:
 
-* CI run: ``bash .ci/run`` in a clean clone with ``../shared`` beside it and an
-  empty HOME, which runs ``signoff run`` whole on each configuration in
-  ``signoff/``.
+* CI run: ``bash .ci/run`` in a clean clone of commit 46e5e6f with ``../shared``
+  beside it (read-only) and an empty HOME, on 2026-12-23, which ran ``signoff
+  run`` whole on both configurations: SIGNOFF PASS for core_slice and SIGNOFF
+  OPEN for cuarta_flash, with every failing item on the pending list.
 * Design runs: ``signoff sim signoff/cuarta_flash.toml BENCH --corner C`` on
   2026-12-23, on the circuit of commit b544a99, with ``--schematic`` where the
   row says schematic. The first-cut figures in section 3 come from the same
@@ -20,10 +21,101 @@ netlists or the extracted core slice. Two kinds of run made them:
 2 Results
 =========
 
-The table gives each row of the converter's configuration with its worst
-figure over the corners and samples that the row names.
+The table gives each row with its worst figure over the corners and samples
+that the row names, from the CI run of commit 46e5e6f. Every row but the
+second decision row simulates the schematic netlists.
 
-CI_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+   * - function_typical
+     - 0 steps
+     - 0
+     - tt
+   * - function
+     - 0 steps
+     - 0
+     - tt, ss, ff
+   * - monotonic
+     - 0 steps
+     - 0
+     - tt, ss, ff
+   * - error_reduced
+     - 1.0 LSB
+     - 0.75 LSB
+     - ss (0.25 at tt and ff)
+   * - error_full
+     - 1.5 LSB
+     - 1.25 LSB
+     - ff (0.75 at tt and ss)
+   * - power
+     - 20 mW
+     - 10.75 mW
+     - tt
+   * - decision_time
+     - 1.5 ns
+     - 0.458 ns
+     - ss, 125 C (0.434 at -40 C)
+   * - decision_time, core_slice configuration, extracted slice
+     - 1.5 ns
+     - 0.824 ns
+     - ss, 125 C (0.798 at -40 C)
+   * - offset_sigma
+     - 8 mV
+     - 2.82 mV
+     - tt, 30 samples
+   * - range_threshold_positive
+     - 355 to 395 mV
+     - 369.3 to 383.9 mV
+     - tt, ss, ff, 4 samples each
+   * - range_threshold_negative
+     - 355 to 395 mV
+     - 366.3 to 382.9 mV
+     - tt, ss, ff, 4 samples each
+   * - range_decision
+     - -0.1 ns
+     - -0.192 ns
+     - ff (-0.234 at tt)
+   * - range_decision_slow
+     - -0.1 ns
+     - -0.309 ns
+     - ss, -40 C
+   * - deadline
+     - 0
+     - 0
+     - tt, ss, ff, 4 samples each
+   * - range_jump
+     - 0 samples
+     - 0
+     - tt, ss, ff
+   * - sample_memory
+     - 6.25 mV
+     - 3.83 mV
+     - ss (0.59 at tt, 0.18 at ff)
+   * - range_in_converter
+     - 2 mV
+     - 8.24 mV, missed
+     - ss (1.01 at tt, 1.09 at ff)
+   * - bottom_plate_gap
+     - 0.1 ns
+     - 0.194 ns
+     - ss (0.125 at tt, 0.083 at ff, printed only)
+   * - convert_400 (stretch)
+     - 0 steps
+     - 17 steps
+     - tt
+   * - sndr, sndr_stretch, model_agreement, logic rows
+     - see the limits file
+     - not measured
+     - the model, the logic bench and the flow are not built
+
+The pin span vrefp - vrefn printed by the staircase bench is 0.792 V at tt,
+0.793 V at ss and 0.791 V at ff. The design runs of commit b544a99 gave the
+same figures wherever both were run.
 
 3 Review repairs
 ================
@@ -79,7 +171,82 @@ range_in_converter is therefore missed at ss and stands in the pending list.
 4 Corners and crossings
 =======================
 
-CROSSINGS
+Each block's shortest bench was run once outside CI at the five crossings that
+the ranges allow, with ``make sweeps`` (``signoff sim`` on
+signoff/sweeps/crossings.toml, schematic, two mismatch samples where a row has
+samples, circuit of commit b544a99). The decision bench ran at -40 and 125 C at
+every crossing, because its row fixes both temperatures. The trim bench trims
+at 27 C and 1.8 V and measures at the crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - decision (ns)
+     - range_decision margin (ns)
+     - deadline wrong selections
+     - sample memory (mV)
+     - range shift (mV)
+     - full-string error (mV)
+     - gap (ns)
+     - trimmed thresholds (mV)
+   * - ss, 1.71 V, 125 C, passives high
+     - 0.434 to 0.477
+     - -0.309 to -0.343
+     - 0
+     - 4.87
+     - 9.54
+     - 3.64
+     - 0.150
+     - 367.9 to 373.9
+   * - ff, 1.71 V, 125 C, passives low
+     - 0.307 to 0.359
+     - -0.208 to -0.229
+     - 0
+     - 0.19
+     - 1.90
+     - 0.39
+     - 0.090
+     - 360.3 to 368.3
+   * - ff, 1.89 V, -40 C, passives low
+     - 0.256 to 0.294
+     - -0.170 to -0.192
+     - 0
+     - 0.15
+     - 1.15
+     - 0.04
+     - 0.099
+     - 374.3 to 380.3
+   * - ss, 1.71 V, -40 C, passives low
+     - 0.437 to 0.476
+     - -0.309 to -0.335
+     - 0
+     - 0.58
+     - 1.63
+     - 0.94
+     - 0.192
+     - 377.9 to 384.3
+   * - ff, 1.89 V, 125 C, passives high
+     - 0.256 to 0.309
+     - -0.172 to -0.196
+     - 0
+     - 0.69
+     - 0.92
+     - 0.32
+     - 0.086
+     - 367.3 to 375.3
+
+Every row holds at the crossings except range_in_converter at ss and 125 C
+(9.5 mV), the same miss as at ss and for the same cause, which the pending list
+carries. The sample memory and range shift are from the runs without mismatch,
+because with mismatch the converter and the range path alone draw different
+samples. The gap is below 0.1 ns at the ff crossings, where the row does not
+apply. The decision bench also ran with the two mismatch samples: sample 1
+decided within 0.48 ns everywhere, and sample 2 decided the -5 mV input wrong
+at every crossing, which an offset of more than 5 mV in that sample would
+explain (the offset sigma is 2.82 mV); its offset was not measured. The decision row is defined without
+mismatch, so the table gives the runs without it. The whole sweep took 225
+CPU-minutes.
 
 5 Time step
 ===========
@@ -94,4 +261,65 @@ its 10 ps step (design note 18).
 Each ngspice run uses one thread. The times below are the user time of one
 ``signoff sim`` run (design runs), and the sum counts every run that CI makes.
 
-CPU_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - CPU a run (min)
+     - Total (min)
+   * - staircase, whole converter with the encoder in d_cosim
+     - 3
+     - 22.7 (tt), 19.7 (ss), 22.8 (ff)
+     - 65
+   * - staircase400, stretch
+     - 1
+     - not timed alone (68 clocks of 2.5 ns, estimated 16)
+     - 16
+   * - sequence
+     - 3
+     - 5.1 (tt), 7.2 (ss), from the first cut
+     - 19
+   * - history
+     - 3
+     - 6.3 (tt and ss), from the first cut
+     - 20
+   * - decision
+     - 2
+     - 0.25
+     - 0.5
+   * - offset
+     - 30
+     - 0.12
+     - 3.6
+   * - trim
+     - 12
+     - 3.9 (tt, no mismatch), from the first cut
+     - 47
+   * - range_decision
+     - 5
+     - 1.3
+     - 6.5
+   * - deadline
+     - 12
+     - 1.4
+     - 17
+   * - planted fault deadline_polarity, the deadline row again
+     - 12
+     - 1.4
+     - 17
+   * - core_slice configuration: DRC, LVS, extraction, decision, layout fault
+     - 1
+     - under 1 in all
+     - 1
+   * - Sum
+     -
+     -
+     - about 213
+
+The CI run of commit 46e5e6f took 37.9 minutes of wall time on 8 cores, with
+236 CPU-minutes of user time, including the build and the unit tests. For its
+first 30 minutes two other ngspice runs of the crossings and a diagnostic run
+shared the machine, so the run alone is somewhat shorter, but it is above the
+30-minute aim. The three staircases at a 10 ps step set the length, since each
+takes 20 to 23 CPU-minutes and a coarser step changed codes at ss.

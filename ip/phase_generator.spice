@@ -89,10 +89,10 @@ xrci    ck8   ck8b  vdd vss pg_inv
 xsel    ck    ck8b  select vdd vss pg_nand2
 
 * core latch clock, the delayed clock inverted
-* The core latches fire about 0.75 ns after clk falls (1 ns at ss), so that
-* the ladder selected late in the hold phase still settles on the
-* preamplifiers at the slow corner. They reset as long after clk rises, after
-* the sampling instant.
+* The core latches fire about 0.6 ns after clk falls at ss, late enough for
+* the selected ladder to settle on the plates and early enough to leave the
+* slices a long track phase. They reset as long after clk rises, one stage
+* after the sampling instant.
 xlc     ck2   lclk0 vdd vss pg_inv
 xlcb    lclk0 lclkb vdd vss pg_inv wn=1.3  wp=2.6
 xlco    lclkb lclk  vdd vss pg_inv wn=5.0  wp=10.0
