@@ -270,3 +270,42 @@ first floorplan with the logic in one row to the side gave 1.16 ns in the
 decision bench and 148 mV of sample memory at ss; moving the latch logic
 into a strip under the latch brought the decision to 0.80 ns but left the
 couplings. The converter's rows therefore still run on the schematic.
+
+22 Drawing the core slice
+=========================
+
+These failures were met while layout/core_slice.tcl was drawn, each with the
+change that removed it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Failure
+     - Cause
+     - Change
+   * - Magic's capm.11 rule
+     - unrelated metal 3 closer than 1.34 um to a capacitor's top plate
+     - wider gap between the capacitors and a lower via landing
+   * - metal 3 minimum area
+     - very short drops from the metal 4 buses
+     - every link at least 0.75 um long
+   * - metal 1 notches at strip ends
+     - a track stub met a via at the far end of a diffusion strip
+     - stubs cover the whole strip, pins on the gate side
+   * - extracted slice decided wrong at full scale
+     - 20 to 30 fF on the control buses and 14 um links on the logic outputs
+       made the track start 1.1 ns late, after auto-zero had ended
+     - buses spread apart, each logic output joined by a short strap
+   * - extracted slice got the -5 mV sample wrong
+     - the channel order coupled gn to the latch node sp with 1.27 fF against
+       0.09 fF for gp to sn
+     - tracks nested as mirrored pairs with equal lengths
+   * - LVS mismatch on the ladder-select gates
+     - the drawing kept the old widths after the schematic was upsized
+     - widths taken from the schematic
+   * - n-well spacing in the logic strip
+     - the generators' pmos wells stood above the strip well and left gaps
+     - strip well raised to cover them
+   * - LVS mismatch on sn and done
+     - the sn drop landed on the track that carries done
+     - sn moved to a track of its own
