@@ -318,8 +318,10 @@ Each ngspice run uses one thread. The times below are the user time of one
      - about 213
 
 The CI run of commit 46e5e6f took 37.9 minutes of wall time on 8 cores, with
-236 CPU-minutes of user time, including the build and the unit tests. For its
-first 30 minutes two other ngspice runs of the crossings and a diagnostic run
-shared the machine, so the run alone is somewhat shorter, but it is above the
-30-minute aim. The three staircases at a 10 ps step set the length, since each
-takes 20 to 23 CPU-minutes and a coarser step changed codes at ss.
+236 CPU-minutes of user time, including the build and the unit tests, while
+other runs shared the machine. A second clean-clone CI run of commit cc13cc8,
+which changes only records, comments and a plot title, had the machine to
+itself and took 39.3 minutes with 256 CPU-minutes, with the same verdicts and
+figures. Both are above the 30-minute aim. The three staircases at a 10 ps
+step set the length, since each takes 20 to 23 CPU-minutes and a coarser step
+changed codes at ss.

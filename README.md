@@ -29,7 +29,7 @@ reduced strings never reaches their taps.
 ## 2 Results
 
 The figures below come from the clean-clone CI run of commit 46e5e6f on 2026-12-23 (`signoff run` on both
-configurations). The converter's rows simulate the schematic netlists of every block; the second decision row
+configurations); a second CI run of commit cc13cc8 gave the same figures. The converter's rows simulate the schematic netlists of every block; the second decision row
 simulates the extracted core slice. The verification record in doc/ gives every row, the runs behind it, the
 crossings and the CPU time of each bench.
 
