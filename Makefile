@@ -12,7 +12,7 @@ ENCODER_SOURCES := rtl/cuarta_encoder_cosim.sv rtl/cuarta_encoder.sv
 
 .PHONY: all deps encoder converter sweeps test clean layout
 
-all: converter
+all: converter layout
 
 # ------------------------------------------------------------
 # Python packages
@@ -48,7 +48,7 @@ $(ENCODER)/cuarta_encoder_cosim.so: $(ENCODER_SOURCES)
 
 STAIRCASE_RUN := $(BUILD)/signoff/cuarta_flash.sim.staircase/spec/staircase/tt
 
-converter: deps encoder layout
+converter: deps encoder
 	signoff sim signoff/cuarta_flash.toml staircase --corner tt
 	$(PYTHON) tools/plot_staircase.py $(STAIRCASE_RUN)/staircase.rec $(BUILD)/staircase_tt.png \
 	    --title "Staircase at tt, 250 MS/s, schematic"
@@ -58,10 +58,10 @@ converter: deps encoder layout
 # ------------------------------------------------------------
 
 # Each block's shortest bench at the crossings between the locked corners,
-# and a long offset run. The results are recorded in doc/verification.rst.
+# recorded in doc/verification.rst, and a long offset run, not run yet.
 CROSSINGS := ss_hot,ff_low_hot,ff_cold,ss_passives_low,ff_passives_high
 
-sweeps: deps encoder layout
+sweeps: deps encoder
 	signoff sim signoff/sweeps/crossings.toml decision range_decision deadline history trim \
 	    --corner $(CROSSINGS) --samples 2 -j 6 --out $(BUILD)/signoff/crossings
 	signoff sim signoff/cuarta_flash.toml offset --corner tt --samples 300 -j 6 --out $(BUILD)/signoff/offset300

@@ -77,8 +77,7 @@ iaz    daz    0  3.33u
 + v(xadc.g2) v(xadc.g4) v(xadc.g6) v(xadc.g8) v(xadc.g10) v(xadc.g12) v(xadc.g14)
 + v(xadc.g19) v(xadc.g21) v(xadc.g23) v(xadc.g25) v(xadc.g27) v(xadc.g29) v(xadc.g31)
 + v(xadc.xc8.gp) v(xadc.xc8.gn) v(xadc.xc8.outp) v(xadc.xc8.outn)
-+ v(xadc.xc8.azb) v(xadc.xc8.en) v(xadc.xc8.enb) v(xadc.xc8.platep) v(xadc.xc8.platen)
-+ v(xadc.vinp_b) v(xadc.vinn_b) v(vinp) v(vinn) v(vinpd) v(vinnd)
++ v(xadc.xc8.azb) v(xadc.xc8.en) v(xadc.xc8.enb) v(vinp) v(vinn) v(vinpd) v(vinnd)
 + v(xadc.xrangep.gp) v(xadc.xrangep.gn) v(xadc.xrangen.gp) v(xadc.xrangen.gn)
 + v(xrnga.gp) v(xrnga.gn) v(xrngb.gp) v(xrngb.gn) v(daz)
 .tran 10p 74n
