@@ -269,7 +269,8 @@ reaches the plates later and the plates' kick on the string is larger. A
 first floorplan with the logic in one row to the side gave 1.16 ns in the
 decision bench and 148 mV of sample memory at ss; moving the latch logic
 into a strip under the latch brought the decision to 0.80 ns but left the
-couplings. The converter's rows therefore still run on the schematic.
+couplings. The converter's rows then still ran on the schematic; note 23
+gives what was changed to put the extracted slice into the converter.
 
 22 Drawing the core slice
 =========================
@@ -309,3 +310,133 @@ change that removed it.
    * - LVS mismatch on sn and done
      - the sn drop landed on the track that carries done
      - sn moved to a track of its own
+
+23 The drawn slice in the converter at ss
+=========================================
+
+With the drawn slice of commit a911af9 in all fifteen places, shielded as
+below, the history bench at ss gave 64.3 mV of sample memory, 55.6 mV of
+range shift and a full-string pair 29.3 mV short at the core latch edge,
+against 5.8 mV, 10.3 mV and 2.6 mV at tt. A probe of slice 4 at ss showed
+why: every gate of the drawn slice was about twice as slow as on the
+schematic against its wiring, so the latch reported its decision 0.59 ns
+after its clock instead of 0.31 ns, the input gates closed 0.62 ns after that
+instead of 0.35 ns, and the slices tracked for 0.77 ns instead of 1.3 ns.
+The gate differential settles through the auto-zero pfets with about
+0.23 ns, so each 0.1 ns of track lost at ss multiplies the memory by about
+1.5. The ladder reached the plates 0.2 ns later than on the schematic and the
+2 kohm string had not recovered from their kick by the latch edge.
+
+Each attempt below is a design run of the history bench at ss (1.71 V,
+-40 C) on 2026-12-23. "Netlist edit" marks a run on the extracted netlist
+with the named devices resized by hand, and the schematic changed to match,
+to try a change before drawing it; the other runs are extracted from the
+drawn layout. Memory, range shift and the G_25 - G_8 error are the history
+bench's memory_mv, range_shift_mv and tap_error_mv_sample1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - Memory (mV)
+     - Range shift (mV)
+     - Tap error (mV)
+   * - 0
+     - drawn slice with shields on B1 and B4 (below)
+     - 64.3
+     - 55.6
+     - -29.3
+   * - 1
+     - run 0 with the full string at 1 kohm
+     - 64.0
+     - 55.6
+     - -9.8
+   * - 2
+     - run 1, track inverter 2/4 um and the ladder NORs' track pull-downs
+       2 um (netlist edit)
+     - 51.3
+     - 50.5
+     - -10.1
+   * - 3
+     - run 2 with the input gate drive on track itself, without its
+       two-inverter delay (netlist edit)
+     - 26.9
+     - 36.4
+     - -10.0
+   * - 4
+     - run 3 with 25 fF input capacitors (netlist edit)
+     - 11.2
+     - 18.5
+     - -8.5
+   * - 5
+     - run 3 with the output rails, done detector, track NOR and input gate
+       pull-up resized (netlist edit)
+     - 8.7
+     - 21.7
+     - -7.8
+   * - 6
+     - run 5 with 3 um ladder-select inverters (netlist edit)
+     - 8.7
+     - 21.2
+     - -7.4
+   * - 7
+     - run 5 with 25 fF input capacitors (netlist edit)
+     - 11.9
+     - 8.4
+     - -6.6
+   * - 8
+     - run 5 with the core latch reset on the rising edge, before the
+       sampling instant (netlist edit)
+     - 22.5
+     - 23.5
+     - -8.9
+   * - 9
+     - run 8 with 25 fF input capacitors (netlist edit)
+     - 12.4
+     - 8.5
+     - -7.6
+   * - 10
+     - run 5 with the bias decoupling raised from 1 to 4 pF (netlist edit)
+     - 9.3
+     - 21.3
+     - -7.8
+   * - 11
+     - run 5 with 16 um auto-zero switches (netlist edit)
+     - 6.0
+     - 19.5
+     - -8.7
+   * - 12
+     - run 5 drawn
+     - 9.7
+     - 21.9
+     - -8.2
+   * - 13
+     - run 12 with 10.8 um auto-zero switches drawn, the most that four
+       fingers of the pmos row hold, and a 3 um auto-zero pull-up
+     - 10.3
+     - 20.7
+     - -8.6
+
+Run 13 also gave 7.3 mV at tt and 5.3 mV at ff, where the track is long
+enough and the memory points away from the previous sample: the latch
+resets after the sampling instant, and the extracted gate couplings to sp,
+gp 0.315 fF against gn 0.213 fF, still wrote its previous decision onto the
+floating gates. The shields had been added first for that cause: the
+tracks B1 and B4 beside the gate tracks became ground shields outside the
+output segments, which took the difference of the four gate-to-latch
+couplings from 1.14 fF to 0.10 fF. The rest came from sp running on B0,
+right over the row of gate contacts; sp moved to B6 above sn, with a shield
+on B0, which leaves 0.02 fF (runs 14 in the verification record).
+
+Kept: the 1 kohm full string, the resized track gating and done path, the
+input gate drive on track, the 10.8 um auto-zero switches and the shields.
+Dropped: the latch reset before the sampling instant (its kick lands in the
+track phase and does not settle), the 25 fF capacitors (smaller memory
+from settling but a larger kick on the smaller gate capacitance), wider
+ladder-select inverters and bias decoupling (no gain). Wider auto-zero
+switches than the pmos row holds would need the rows above it moved; they
+were not drawn. A first try at them as one multi-finger device failed DRC,
+because the generator puts every other gate contact at the top of a
+multi-finger device, where the slice's source and drain stubs leave.
+

@@ -9,72 +9,137 @@
 + w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 r9 r22 r28
 
 * Full string
-* Two units a segment, 2 kohm in all, because the core plates' kick on the
-* 4 kohm string had not settled by the core latch edge at ss.
-xrg0a   vrefn  g1     vss sky130_fd_pr__res_high_po w=5.73 l=0.95  ; 62.5 ohm a segment
+* Four units a segment, 1 kohm in all, because the core plates' kick on the
+* string had not settled by the core latch edge at ss: on 2 kohm it read 2.5
+* mV short with the schematic slices and 27 mV with the drawn ones.
+xrg0a   vrefn  g1     vss sky130_fd_pr__res_high_po w=5.73 l=0.95  ; 31.25 ohm a segment
 xrg0b   vrefn  g1     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg0c   vrefn  g1     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg0d   vrefn  g1     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg1a   g1     g2     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg1b   g1     g2     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg1c   g1     g2     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg1d   g1     g2     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg2a   g2     g3     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg2b   g2     g3     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg2c   g2     g3     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg2d   g2     g3     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg3a   g3     g4     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg3b   g3     g4     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg3c   g3     g4     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg3d   g3     g4     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg4a   g4     g5     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg4b   g4     g5     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg4c   g4     g5     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg4d   g4     g5     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg5a   g5     g6     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg5b   g5     g6     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg5c   g5     g6     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg5d   g5     g6     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg6a   g6     g7     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg6b   g6     g7     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg6c   g6     g7     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg6d   g6     g7     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg7a   g7     g8     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg7b   g7     g8     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg7c   g7     g8     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg7d   g7     g8     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg8a   g8     g9     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg8b   g8     g9     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg8c   g8     g9     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg8d   g8     g9     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg9a   g9     g10    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg9b   g9     g10    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg9c   g9     g10    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg9d   g9     g10    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg10a   g10    g11    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg10b   g10    g11    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg10c   g10    g11    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg10d   g10    g11    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg11a   g11    g12    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg11b   g11    g12    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg11c   g11    g12    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg11d   g11    g12    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg12a   g12    g13    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg12b   g12    g13    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg12c   g12    g13    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg12d   g12    g13    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg13a   g13    g14    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg13b   g13    g14    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg13c   g13    g14    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg13d   g13    g14    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg14a   g14    g15    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg14b   g14    g15    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg14c   g14    g15    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg14d   g14    g15    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg15a   g15    g16    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg15b   g15    g16    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg15c   g15    g16    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg15d   g15    g16    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg16a   g16    g17    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg16b   g16    g17    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg16c   g16    g17    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg16d   g16    g17    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg17a   g17    g18    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg17b   g17    g18    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg17c   g17    g18    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg17d   g17    g18    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg18a   g18    g19    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg18b   g18    g19    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg18c   g18    g19    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg18d   g18    g19    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg19a   g19    g20    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg19b   g19    g20    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg19c   g19    g20    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg19d   g19    g20    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg20a   g20    g21    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg20b   g20    g21    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg20c   g20    g21    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg20d   g20    g21    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg21a   g21    g22    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg21b   g21    g22    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg21c   g21    g22    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg21d   g21    g22    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg22a   g22    g23    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg22b   g22    g23    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg22c   g22    g23    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg22d   g22    g23    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg23a   g23    g24    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg23b   g23    g24    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg23c   g23    g24    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg23d   g23    g24    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg24a   g24    g25    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg24b   g24    g25    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg24c   g24    g25    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg24d   g24    g25    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg25a   g25    g26    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg25b   g25    g26    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg25c   g25    g26    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg25d   g25    g26    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg26a   g26    g27    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg26b   g26    g27    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg26c   g26    g27    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg26d   g26    g27    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg27a   g27    g28    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg27b   g27    g28    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg27c   g27    g28    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg27d   g27    g28    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg28a   g28    g29    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg28b   g28    g29    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg28c   g28    g29    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg28d   g28    g29    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg29a   g29    g30    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg29b   g29    g30    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg29c   g29    g30    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg29d   g29    g30    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg30a   g30    g31    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg30b   g30    g31    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg30c   g30    g31    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg30d   g30    g31    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg31a   g31    vrefp  vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg31b   g31    vrefp  vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg31c   g31    vrefp  vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrg31d   g31    vrefp  vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 
 * Reduced string
 xrw0   vrefn  w1     vss sky130_fd_pr__res_high_po w=5.73 l=0.95  ; 125 ohm with both heads, wide for 0.9 % matching

@@ -15,8 +15,11 @@ xcp   gp   platep sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8  ; 50 fF
 xcn   gn   platen sky130_fd_pr__cap_mim_m3_1 w=4.8 l=4.8  ; 50 fF
 
 * Auto-zero switches
-xazp  gp   azb  outp vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; settles a full-scale kick in 0.6 ns of track at ss
-xazn  gn   azb  outn vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* At ss their sources sit near 1.2 V, so the pfets have little overdrive,
+* and the drawn gates settle within the track phase only with wide switches:
+* four fingers as tall as the pmos row allows.
+xazp  gp   azb  outp vdd sky130_fd_pr__pfet_01v8 w=10.8 l=0.15 ad=3.13 as=3.13 pd=22.18 ps=22.18
+xazn  gn   azb  outn vdd sky130_fd_pr__pfet_01v8 w=10.8 l=0.15 ad=3.13 as=3.13 pd=22.18 ps=22.18
 
 * Pair and loads
 xmp   outp gp   tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; gain 4.4 at tt, 5.0 at ss

@@ -18,7 +18,7 @@ snap internal
 # are metal2, links between channels metal3, and the ladder and input
 # switch controls cross to the right bank on metal4 buses.
 
-set bottom    -9.805
+set bottom   -11.805
 set height    24.15
 set left     -28.5
 set right     30.0
@@ -30,11 +30,11 @@ set cap_y     21.3
 
 # The strip nmos hang from a fixed top edge and the pmos stand on a fixed
 # bottom edge, so that their gate contacts face channel E
-set strip_vdd_y  -9.42
+set strip_vdd_y -11.42
 set strip_ntop   -1.0
-set strip_pbase  -8.295
+set strip_pbase -10.295
 
-array set track_base  {A 0.95  B 7.0  C 14.6  D -0.77  E -5.54  F -8.95}
+array set track_base  {A 0.95  B 7.0  C 14.6  D -0.77  E -5.54  F -10.95}
 set track_pitch 0.46
 
 # Buses en enb slf slfb slr slrb, spread to keep their coupling low
@@ -346,10 +346,10 @@ mirrored nfet_01v8      1.5  0.15 1 -11.8 n {satail vss}                      lc
 # so that those switches are next to the plates on both sides
 transistor nfet_01v8    2    1    6 -23.45 n {vss tail vss tail vss tail vss} vbn
 transistor nfet_01v8    2    1    6  23.45 n {vss tail vss tail vss tail vss} vbn
-mirrored pfet_01v8      2    0.15 1 -3.4  p {gp outp}                         azb
-mirrored pfet_01v8      2    0.15 1 -4.4  p {outp gp}                         azb
-mirrored pfet_01v8      2    0.15 1 -5.4  p {gp outp}                         azb
-mirrored pfet_01v8      2    0.15 1 -6.4  p {outp gp}                         azb
+mirrored pfet_01v8      2.7  0.15 1 -3.4  p {gp outp}                         azb
+mirrored pfet_01v8      2.7  0.15 1 -4.4  p {outp gp}                         azb
+mirrored pfet_01v8      2.7  0.15 1 -5.4  p {gp outp}                         azb
+mirrored pfet_01v8      2.7  0.15 1 -6.4  p {outp gp}                         azb
 
 # Ladder select and input switches
 mirrored nfet_01v8_lvt  1.5  0.15 1 -12.8 n {platep tapfp}                    slf
@@ -370,24 +370,26 @@ mirrored pfet_01v8_lvt  2    0.35 4 -17.8 p {vinp platep vinp platep vinp}    en
 # One column per gate input: the nmos above, the pmos below, one gate net.
 # Ladder select at the left, then the dual-rail inverters, set-reset latch,
 # output inverter and done detector under the latch core, where sp and sn
-# come down, then the track gating, auto-zero and input gate drive. Wide
-# devices are split over two columns to keep the strip low.
+# come down, then the track gating, auto-zero and input gate drive. The
+# pmos stand up to 4 um tall and wider devices are split over two columns;
+# the two empty columns held a delay pair that the input gate drive no
+# longer takes.
 set column -25.5
 set column_pitch 1.5
 foreach {gate nmos pmos} {
     phfb    {slf vss 1}         {slf lfx 2}
     phfb    {}                  {lfx slf 2}
-    track   {vss slf 1}         {lfx vdd 2}
+    track   {vss slf 2}         {lfx vdd 2}
     track   {}                  {vdd lfx 2}
     slf     {slfb vss 1.5}      {slfb vdd 1.5}
     slf     {}                  {vdd slfb 1.5}
     phrb    {slr vss 1}         {slr lrx 2}
     phrb    {}                  {lrx slr 2}
-    track   {vss slr 1}         {lrx vdd 2}
+    track   {vss slr 2}         {lrx vdd 2}
     track   {}                  {vdd lrx 2}
     slr     {slrb vss 1.5}      {slrb vdd 1.5}
     slr     {}                  {vdd slrb 1.5}
-    sp      {vss dp 1}          {vdd dp 1}
+    sp      {vss dp 1.5}        {vdd dp 3}
     dp      {vss dpb 0.42}      {vdd dpb 0.84}
     dpb     {s sx 0.84}         {s vdd 0.84}
     r       {sx vss 0.84}       {vdd s 0.84}
@@ -395,23 +397,23 @@ foreach {gate nmos pmos} {
     s       {vss rx 0.84}       {r vdd 0.84}
     dnb     {rx r 0.84}         {vdd r 0.84}
     dn      {dnb vss 0.42}      {dnb vdd 0.84}
-    dp      {doneb vss 0.42}    {dx vdd 1.26}
-    dn      {vss doneb 0.42}    {dx doneb 1.26}
-    doneb   {done vss 0.84}     {done vdd 1.68}
-    sn      {vss dn 1}          {vdd dn 1}
-    done    {trackb vss 0.84}   {trackb tkx 2}
-    tmo     {vss trackb 0.84}   {tkx vdd 2}
-    trackb  {track vss 1}       {track vdd 2}
-    az      {azb azx 2}         {azb vdd 1.5}
-    track   {azx vss 2}         {vdd azb 1.5}
-    track   {trackd1 vss 0.65}  {trackd1 vdd 1.3}
-    trackd1 {trackd vss 0.65}   {trackd vdd 1.3}
+    dp      {doneb vss 1.5}     {dx vdd 2.5}
+    dn      {vss doneb 1.5}     {dx doneb 2.5}
+    doneb   {done vss 1.5}      {done vdd 3}
+    sn      {vss dn 1.5}        {vdd dn 3}
+    done    {trackb vss 1.5}    {trackb tkx 2}
+    tmo     {vss trackb 1.5}    {tkx vdd 2}
+    trackb  {track vss 2}       {track vdd 4}
+    az      {azb azx 2}         {azb vdd 3}
+    track   {azx vss 2}         {vdd azb 3}
+    -       {}                  {}
+    -       {}                  {}
     smp     {enb enx 1.5}       {enb vdd 2}
     smp     {enx enb 1.5}       {}
-    trackd  {enx vss 1.5}       {vdd enb 2}
-    trackd  {vss enx 1.5}       {}
-    enb     {en vss 2}          {en vdd 2}
-    enb     {}                  {vdd en 2}
+    track   {enx vss 1.5}       {vdd enb 2}
+    track   {vss enx 1.5}       {}
+    enb     {en vss 2}          {en vdd 4}
+    enb     {}                  {vdd en 4}
 } {
     if {[llength $nmos]} {
         transistor nfet_01v8 [lindex $nmos 2] 0.15 1 $column ln [lrange $nmos 0 1] $gate
@@ -531,9 +533,10 @@ segment_pair A 3 taprp   -16.02 -14.58
 # Channel B tracks
 # ------------------------------------------------------------
 
-# Nested as in channel A: sp outp gp gn outn sn, then B6 kept empty
-# over the latch so that sn sees no more than sp does
-segment      B 0 sp       -8.3    8.8
+# Nested about the gates: outp gp gn outn, shields on B0, B1 and B4, and
+# the latch nodes sn and sp above them on B5 and B6. On B0, over the row of
+# gate contacts, sp had coupled 0.1 fF more to gp than to gn.
+segment      B 6 sp       -8.3    8.8
 segment      B 1 outp     -1.65   1.65
 segment      B 2 gp       -6.8    6.8
 segment      B 3 gn       -6.8    6.8
@@ -549,6 +552,19 @@ segment      B 3 enb     -17.9  -17.8
 segment      B 3 enb      17.8   20.78
 segment_pair B 4 slfb    -14.4  -13.3
 segment_pair B 5 slrb    -16.5  -15.3
+
+# Shields beside the outputs and over the gate contacts, tied to the gates
+# of the inner dummies: the latch resets after the sampling instant, while
+# the gates float, so gp and gn must not see sp and sn
+segment      B 0 vss      -9.0    9.0
+segment_pair B 1 vss      -9.0   -2.2
+segment_pair B 4 vss      -9.0   -2.2
+foreach x {-2.75 2.75} {
+    rect m1 [expr {$x - 0.13}] [expr {$nmos_base + 2.275}] [expr {$x + 0.13}] [track_y B 4]
+    via1 $x [track_y B 0]
+    via1 $x [track_y B 1]
+    via1 $x [track_y B 4]
+}
 
 # ------------------------------------------------------------
 # Channel C tracks
@@ -581,8 +597,7 @@ foreach {chan index net x1 x2} {
     E 0 phfb    -25.5  -24.0
     E 0 track   -22.5  -12.0
     D 1 track   -12.4   13.28
-    E 0 track    13.28  18.0
-    E 0 trackd   19.28  25.5
+    E 0 track    13.28  25.5
     E 1 slf     -25.72 -18.0
     E 1 slr     -16.72  -9.0
     E 1 dp       -7.28   4.5
@@ -594,7 +609,6 @@ foreach {chan index net x1 x2} {
     E 2 s        -4.72   0.0
     E 2 dn        3.0    9.22
     E 2 trackb   10.28  13.5
-    E 2 trackd1  17.78  19.5
     E 2 enb      20.78  28.5
     E 3 dpb      -5.78  -4.5
     E 3 r        -3.0    1.72
@@ -632,7 +646,7 @@ link    -2.35  {B 2 C 1}
 link     2.35  [list B 3 C 1 at [track_y B 2]]
 link    -7.3   {A 0 C 3}
 link     7.3   [list A 4 C 3 at [track_y A 0]]
-link    -8.3   [list A 7 B 0 C 2 E 4 at [track_y E 1]]
+link    -8.3   [list A 7 B 6 C 2 E 4 at [track_y E 1]]
 link     8.3   {A 7 B 5 C 2 E 1}
 
 # Input side: plates, taps, inputs and the drops from the buses
@@ -665,8 +679,6 @@ foreach {net x stops} {
     trackb   10.28 {E 2}
     track    13.28 {E 0 D 1}
     azb      14.78 {E 3}
-    trackd1  17.78 {E 2}
-    trackd   19.28 {E 0}
     enb      20.78 {E 2 bus 1 B 3}
     en       26.78 {bus 0}
 } { strip_strap $net $x $stops }
