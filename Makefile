@@ -48,10 +48,10 @@ $(ENCODER)/cuarta_encoder_cosim.so: $(ENCODER_SOURCES)
 
 STAIRCASE_RUN := $(BUILD)/signoff/cuarta_flash.sim.staircase/spec/staircase/tt
 
-converter: deps encoder
+converter: deps encoder layout
 	signoff sim signoff/cuarta_flash.toml staircase --corner tt
 	$(PYTHON) tools/plot_staircase.py $(STAIRCASE_RUN)/staircase.rec $(BUILD)/staircase_tt.png \
-	    --title "Staircase at tt, 250 MS/s, schematic"
+	    --title "Staircase at tt, 250 MS/s, extracted slice"
 
 # ------------------------------------------------------------
 # Longer runs, outside CI
@@ -61,7 +61,7 @@ converter: deps encoder
 # recorded in doc/verification.rst, and a long offset run, not run yet.
 CROSSINGS := ss_hot,ff_low_hot,ff_cold,ss_passives_low,ff_passives_high
 
-sweeps: deps encoder
+sweeps: deps encoder layout
 	signoff sim signoff/sweeps/crossings.toml decision range_decision deadline history trim \
 	    --corner $(CROSSINGS) --samples 2 -j 6 --out $(BUILD)/signoff/crossings
 	signoff sim signoff/cuarta_flash.toml offset --corner tt --samples 300 -j 6 --out $(BUILD)/signoff/offset300

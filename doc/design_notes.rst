@@ -440,3 +440,37 @@ were not drawn. A first try at them as one multi-finger device failed DRC,
 because the generator puts every other gate contact at the top of a
 multi-finger device, where the slice's source and drain stubs leave.
 
+
+24 What the extracted slice still misses, and a fifth try at the range residue
+===============================================================================
+
+The history bench at tt and ss on the extracted slice of commit 94f25c0 in all
+fifteen places, with slice 8's plates, gates, outputs and gating saved
+(design runs, 2026-12-23), split its sample memory into two causes.
+
+- At tt and ff the worst comparison (-787.5 mV after -375 mV against after
+  -787.5 mV, 7.3 mV at tt) does not depend on the previous sample at all:
+  the gate differentials of the two samples agree within 0.1 mV at the
+  sampling instant and 0.2 mV until 0.1 ns before the core latch edge. Then
+  the range comparators' input switches close on smp, and the bus jumps by
+  about 60 mV toward their plates (toward mid-scale); through 4.9 fF of
+  drawn coupling from vinp to platep (extracted, per side) the held plates
+  of slice 8 move by +1.4 mV or -3.2 to -5.2 mV, with the sign of the
+  *next* sample. The schematic has no such wire, so it did not show.
+- At ss the plates are still 50 mV from their tap at the core latch edge
+  (the ladder select rises 1.96 ns after the clock edge and the latch fires
+  at 2.73 ns), and the gates keep a residue of the previous sample at the
+  sampling instant: -12.4 mV after +725 mV against -7.9 mV after -787.5 mV
+  (gate differential, 8 mV input-referred), after 1.23 ns of auto-zero.
+
+Attempt: the range comparators' input switches driven by a new phase, the
+sampling window ended by the track timeout, so that they reconnect after the
+core latches have decided. History bench: memory 8.0 mV at tt and 32.7 mV
+at ss, range shift 8.7 mV at tt and 118 mV at ss, because the range
+comparators then track for too short a time. Dropped.
+
+Not tried for want of time: ground shields between the input and plate
+wires of the input switches, or cross-coupled dummy wiring from vinn to
+platep, against the first cause; a faster range path and wider ladder
+select and auto-zero switches against the second. The rows these misses
+touch stand in signoff/pending with their figures.
