@@ -474,3 +474,26 @@ wires of the input switches, or cross-coupled dummy wiring from vinn to
 platep, against the first cause; a faster range path and wider ladder
 select and auto-zero switches against the second. The rows these misses
 touch stand in signoff/pending with their figures.
+
+25 The drawn slice's decision at ss and 125 C
+=============================================
+
+With the slice of commit 94f25c0 the decision bench (5 mV after a full-scale
+sample of the other sign) decided +5 mV low at ss and 125 C with the passives
+high, in both configurations, and met the row at -40 C (0.94 ns). A probe of
+the bench (design runs, 2026-12-23) showed the preamplifier handing the latch
++12 mV at its clock edge and +17 to +20 mV after it, the right sign, so the
+latch itself chose wrong. Cause: the auto-zero line azb runs on channel B
+track 7 beside sp on track 6 for 15 um, and couples 1.73 fF to sp against
+0.48 fF to sn; sp moved to track 6 in note 23. A netlist edit that set the
+azb-to-sn coupling equal to azb-to-sp gave 0.92 ns at ss and 125 C, and with
+the two smaller plate asymmetries also removed (azb to platen 0.53 fF, slr
+to platep 1.07 fF against 0.13 fF) 0.91 ns.
+
+Attempt, drawn: channel B reordered to sn, azb, sp, vbn, lclk on tracks 5 to
+9, so that azb lies between the two latch nodes. DRC and LVS passed, azb
+coupled 2.01 fF to each, but sp now ran under vbn (1.83 fF against 0.10 fF
+for sn) and the bench still decided +5 mV low at 125 C (0.91 ns at -40 C).
+Not kept. Two longer track timeouts (four delay stages of 0.35 and 0.45 um
+instead of 0.25 um) changed nothing, so the edge that upsets the latch is
+not the timeout. The row stands in signoff/pending in both configurations.

@@ -9,21 +9,30 @@ The figures below were simulated in ngspice 45 with the sky130A models through
 ``signoff``. Each row names its run and whether it comes from the schematic
 netlists or the extracted core slice. Two kinds of run made them:
 
-* CI run: ``bash .ci/run`` in a clean clone of commit 46e5e6f with ``../shared``
+* CI run: ``bash .ci/run`` in a clean clone of commit dee9098 with ``../shared``
   beside it (read-only) and an empty HOME, on 2026-12-23, which ran ``signoff
-  run`` whole on both configurations: SIGNOFF PASS for core_slice and SIGNOFF
-  OPEN for cuarta_flash, with every failing item on the pending list.
+  run`` whole on both configurations: SIGNOFF FAIL for core_slice (its
+  decision row, since entered in the pending list) and SIGNOFF OPEN for
+  cuarta_flash, with every failing item on the pending list. In that run
+  every converter bench simulated the drawn slice's extracted netlist
+  (Magic, capacitance only) in all fifteen places, as build/signoff/
+  cuarta_flash/netlists/core_slice.spice shows; signoff's own table calls
+  those rows "schematic" (pending row tool_extracted_label).
 * Design runs: ``signoff sim signoff/cuarta_flash.toml BENCH --corner C`` on
-  2026-12-23, on the circuit of commit b544a99, with ``--schematic`` where the
-  row says schematic. The first-cut figures in section 3 come from the same
-  history bench run on the circuit of commit 81af4f7.
+  2026-12-23. Sections 3 and 4 come from design runs on the schematic of
+  commit b544a99, before the slice was drawn and resized; the first-cut
+  figures in section 3 come from the same history bench on the circuit of
+  commit 81af4f7. The design notes, sections 23 to 25, give the design runs
+  on the extracted slice.
 
 2 Results
 =========
 
 The table gives each row with its worst figure over the corners and samples
-that the row names, from the CI run of commit 46e5e6f. Every row but the
-second decision row simulates the schematic netlists.
+that the row names, from the CI run of commit dee9098, extracted slice. The
+misses stand in signoff/pending with their causes. On the schematic slice
+before its resizing (CI run of commit 46e5e6f) every row here was met except
+range_in_converter (8.24 mV at ss).
 
 .. list-table::
    :header-rows: 1
@@ -38,84 +47,79 @@ second decision row simulates the schematic netlists.
      - tt
    * - function
      - 0 steps
-     - 0
-     - tt, ss, ff
+     - 9, missed
+     - ss (0 at tt and ff)
    * - monotonic
      - 0 steps
      - 0
      - tt, ss, ff
    * - error_reduced
      - 1.0 LSB
-     - 0.75 LSB
-     - ss (0.25 at tt and ff)
+     - 1.25 LSB, missed
+     - ss (0.75 at tt and ff)
    * - error_full
      - 1.5 LSB
      - 1.25 LSB
-     - ff (0.75 at tt and ss)
+     - tt, ss, ff
    * - power
      - 20 mW
-     - 10.75 mW
+     - 13.76 mW
      - tt
-   * - decision_time
+   * - decision_time, both configurations
      - 1.5 ns
-     - 0.458 ns
-     - ss, 125 C (0.434 at -40 C)
-   * - decision_time, core_slice configuration, extracted slice
-     - 1.5 ns
-     - 0.824 ns
-     - ss, 125 C (0.798 at -40 C)
+     - 0.937 ns at -40 C; no value at 125 C, missed
+     - ss
    * - offset_sigma
      - 8 mV
-     - 2.82 mV
+     - 3.61 mV
      - tt, 30 samples
    * - range_threshold_positive
      - 355 to 395 mV
-     - 369.3 to 383.9 mV
+     - 371.3 to 384.3 mV
      - tt, ss, ff, 4 samples each
    * - range_threshold_negative
      - 355 to 395 mV
-     - 366.3 to 382.9 mV
+     - 366.3 to 384.3 mV
      - tt, ss, ff, 4 samples each
    * - range_decision
      - -0.1 ns
-     - -0.192 ns
-     - ff (-0.234 at tt)
+     - -0.166 ns
+     - ff (-0.199 at tt)
    * - range_decision_slow
      - -0.1 ns
-     - -0.309 ns
-     - ss, -40 C
+     - -0.260 ns
+     - ss, -40 C (-0.271 at 125 C)
    * - deadline
      - 0
      - 0
      - tt, ss, ff, 4 samples each
    * - range_jump
      - 0 samples
-     - 0
-     - tt, ss, ff
+     - 1, missed
+     - ss (0 at tt and ff)
    * - sample_memory
      - 6.25 mV
-     - 3.83 mV
-     - ss (0.59 at tt, 0.18 at ff)
+     - 13.19 mV, missed
+     - ss (7.27 at tt, missed; 5.26 at ff)
    * - range_in_converter
      - 2 mV
-     - 8.24 mV, missed
-     - ss (1.01 at tt, 1.09 at ff)
+     - 20.6 mV, missed
+     - ss (2.21 at tt, missed; 1.53 at ff)
    * - bottom_plate_gap
      - 0.1 ns
-     - 0.194 ns
-     - ss (0.125 at tt, 0.083 at ff, printed only)
+     - 0.214 ns
+     - ss (0.136 at tt, 0.085 at ff, printed only)
    * - convert_400 (stretch)
      - 0 steps
-     - 17 steps
+     - 22 steps
      - tt
    * - sndr, sndr_stretch, model_agreement, logic rows
      - see the limits file
      - not measured
      - the model, the logic bench and the flow are not built
 
-The pin span vrefp - vrefn printed by the staircase bench is 0.792 V at tt,
-0.793 V at ss and 0.791 V at ff. The design runs of commit b544a99 gave the
-same figures wherever both were run.
+The pin span vrefp - vrefn printed by the staircase bench is 0.788 V at tt,
+0.789 V at ss and 0.787 V at ff.
 
 3 Review repairs
 ================
@@ -325,3 +329,14 @@ itself and took 39.3 minutes with 256 CPU-minutes, with the same verdicts and
 figures. Both are above the 30-minute aim. The three staircases at a 10 ps
 step set the length, since each takes 20 to 23 CPU-minutes and a coarser step
 changed codes at ss.
+
+Since commit 94f25c0 both configurations solve with KLU (``[spice] options``).
+On the schematic of commit a911af9 the three staircases with KLU gave records
+byte for byte equal to those with the default Sparse solver, in 8.2 to 8.5
+CPU-minutes a run against 20 to 23, and the sequence at tt likewise (199
+against 334 s); these were design runs of 2026-12-23, not CI. The CI run of
+commit dee9098, with the extracted slice in all fifteen places, took 28.6
+minutes of wall time from the clone to the last line on 8 cores: 1433 s for
+the converter's rows, 248 s for its planted fault and under half a minute for
+the core_slice configuration. The per-bench CPU times in the table above were
+not measured again with KLU and the extracted slice.

@@ -13,7 +13,7 @@ twice the resolution of large ones.
 vinp, vinn ──┬──────────────────────────┬──────────────────────┐
              │                          │                      │
    range_comparator ×2          core_slice ×15               ladder
-   (trim_pos, trim_neg)         sampler, preamp with       full 32 × 62.5 Ω
+   (trim_pos, trim_neg)         sampler, preamp with       full 32 × 31.25 Ω
              │                  full/reduced select,     reduced 32 × 125 Ω
              │ above/below      strongarm                  range 32 × 125 Ω
              ▼                          │ therm[14:0]      vrefp, vrefn
@@ -28,36 +28,41 @@ reduced strings never reaches their taps.
 
 ## 2 Results
 
-The figures below come from the clean-clone CI run of commit 46e5e6f on 2026-12-23 (`signoff run` on both
-configurations); a second CI run of commit cc13cc8 gave the same figures. The converter's rows simulate the schematic netlists of every block; the second decision row
-simulates the extracted core slice. The verification record in doc/ gives every row, the runs behind it, the
-crossings and the CPU time of each bench.
+The figures below come from the clean-clone CI run of commit dee9098 on 2026-12-23 (`signoff run` on both
+configurations: SIGNOFF OPEN for cuarta_flash, SIGNOFF FAIL for core_slice before its decision row was entered in the
+pending list). Every converter row simulates the drawn core slice's extracted netlist (Magic, capacitance only) in all
+fifteen places, with the schematics of the other blocks; signoff's own tables call these rows "schematic" (a pending
+row starting with "tool:"). Rows marked missed stand in `signoff/pending` with their causes; the design notes,
+sections 23 to 25, record the attempts. The verification record in doc/ gives every row and the runs behind it.
 
 | Figure | Limit | Result | Corners | Source |
 |---|---|---|---|---|
-| Staircase steps in the wrong range, decreasing or outside their bound | 0 | 0 | tt, ss, ff | schematic, CI run |
-| Largest code error, reduced range | 1.0 LSB | 0.75 LSB | ss (0.25 at tt and ff) | schematic, CI run |
-| Largest code error, full range, in reduced LSBs | 1.5 LSB | 1.25 LSB | ff (0.75 at tt and ss) | schematic, CI run |
-| Power at 250 MS/s, both ladders included | 20 mW | 10.75 mW | tt | schematic, CI run |
-| Core decision time at 5 mV overdrive | 1.5 ns | 0.46 ns | ss at 1.71 V, -40 and 125 C | schematic, CI run |
-| Core decision time at 5 mV overdrive, drawn slice | 1.5 ns | 0.82 ns | ss at 1.71 V, -40 and 125 C | extracted slice, CI run |
-| Core input-referred offset sigma, untrimmed | 8 mV | 2.82 mV | tt, 30 samples | schematic, CI run |
-| Range thresholds after trim | 355 to 395 mV | 366.3 to 383.9 mV | tt, ss, ff, 4 samples | schematic, CI run |
-| Range decision at 15 mV against the deadline | -0.1 ns | -0.19 ns | tt, ss (-40, 125 C), ff | schematic, CI run |
-| Wrong ladder selections, input on the range threshold | 0 | 0 | tt, ss, ff, 4 samples | schematic, CI run |
-| Range-jump sequence, wrong range or code | 0 | 0 | tt, ss, ff | schematic, CI run |
-| Stored sample memory, input-referred | 6.25 mV | 3.83 mV | ss (0.59 at tt, 0.18 at ff) | schematic, CI run |
-| Range threshold in the converter against the range path alone | 2 mV | 8.24 mV, missed | ss (1.01 at tt, 1.09 at ff) | schematic, CI run |
-| Auto-zero switch off to first input gate edge | 0.1 ns | 0.19 ns | ss (0.12 at tt, 0.08 at ff) | schematic, CI run |
-| Reference span at the pins, 5 ohm sources | | 0.792 V | tt (0.793 ss, 0.791 ff) | schematic, CI run |
-| Staircase at 400 MS/s (stretch) | 0 | 17 steps | tt | schematic, CI run |
+| Staircase steps in the wrong range, decreasing or outside their bound | 0 | 9 steps, missed | ss (0 at tt and ff) | extracted slice, CI run |
+| Staircase reversals | 0 | 0 | tt, ss, ff | extracted slice, CI run |
+| Largest code error, reduced range | 1.0 LSB | 1.25 LSB, missed | ss (0.75 at tt and ff) | extracted slice, CI run |
+| Largest code error, full range, in reduced LSBs | 1.5 LSB | 1.25 LSB | tt, ss, ff | extracted slice, CI run |
+| Power at 250 MS/s, both ladders included | 20 mW | 13.76 mW | tt | extracted slice, CI run |
+| Core decision time at 5 mV overdrive | 1.5 ns | 0.94 ns at -40 C; no value at 125 C, missed | ss at 1.71 V | extracted slice, CI run (both configurations) |
+| Core input-referred offset sigma, untrimmed | 8 mV | 3.61 mV | tt, 30 samples | extracted slice, CI run |
+| Range thresholds after trim | 355 to 395 mV | 366.3 to 384.3 mV | tt, ss, ff, 4 samples | extracted slice, CI run |
+| Range decision at 15 mV against the deadline | -0.1 ns | -0.17 ns | tt, ss (-40, 125 C), ff | extracted slice, CI run |
+| Wrong ladder selections, input on the range threshold | 0 | 0 | tt, ss, ff, 4 samples | extracted slice, CI run |
+| Range-jump sequence, wrong range or code | 0 | 1 sample, missed | ss (0 at tt and ff) | extracted slice, CI run |
+| Stored sample memory, input-referred | 6.25 mV | 13.19 mV, missed | ss (7.27 at tt, missed; 5.26 at ff) | extracted slice, CI run |
+| Range threshold in the converter against the range path alone | 2 mV | 20.6 mV, missed | ss (2.2 at tt, 1.5 at ff) | extracted slice, CI run |
+| Auto-zero switch off to first input gate edge | 0.1 ns | 0.21 ns | ss (0.14 at tt, 0.08 at ff) | extracted slice, CI run |
+| Reference span at the pins, 5 ohm sources | | 0.788 V | tt (0.789 ss, 0.787 ff) | extracted slice, CI run |
+| Staircase at 400 MS/s (stretch) | 0 | 22 steps | tt | extracted slice, CI run |
 | SNDR, model agreement, encoder bench, reset test and flow | | not built | | |
+
+On the schematic slice (CI run of commit 46e5e6f, before the slice was resized for its drawing) every row above
+except the range shift was met; the drawn slice's gates are about twice as slow against their wiring, which costs the
+slow corner its margins (design note 23).
 
 ![Staircase at tt](doc/staircase_tt.png)
 
-The core slice is drawn in Magic Tcl (layout/core_slice.tcl, 58.5 × 34.0 µm). It is DRC and LVS clean and meets the
-decision row on its extracted netlist in signoff/core_slice.toml, but in the whole converter its extracted netlist does
-not yet hold the rows (design note 21), so the converter configuration still simulates the slice's schematic.
+The core slice is drawn in Magic Tcl (layout/core_slice.tcl, 58.5 × 34.0 µm, DRC and LVS clean in
+signoff/core_slice.toml) and its extracted netlist stands in all fifteen places of the converter.
 
 ![Core slice layout](doc/core_slice_layout.png)
 
