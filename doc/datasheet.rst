@@ -65,17 +65,18 @@ the slices 1.9 ns after the edge and the core latches fired at 2.6 ns.
 4 Reference and input
 =====================
 
-The three strings between vrefp and vrefn (full 2 kohm, reduced 4 kohm, range
-4 kohm) draw 0.8 mA, so a 5 ohm reference source at each pin leaves a span of
-0.792 V at tt (staircase design run on the schematic, commit b544a99). The
-thresholds are ratiometric to that span.
+The three strings between vrefp and vrefn (full 1 kohm, reduced 4 kohm, range
+4 kohm) draw about 1.2 mA, so a 5 ohm reference source at each pin leaves a
+span of 0.788 V at tt (0.789 V at ss, 0.787 V at ff; CI run of commit dee9098,
+extracted slice). The thresholds are ratiometric to that span.
 
 The input pins see the plates of the thirty core and range capacitors switch
 between the input and the ladders every clock. Driven through 50 ohm at each
 pin, the pin voltage departs from the source by up to the figures below while
 the input is held at full scale. The driver must settle such kicks within the
-track phase. The figures are from design runs of the history bench on the
-schematic, commit b544a99.
+track phase. The figures are the history bench's pin_kick_mv, from the CI run
+of commit dee9098 with the extracted slice in all fifteen places (123, 116 and
+127 mV at tt, ss and ff in design runs on the schematic of commit b544a99).
 
 .. list-table::
    :header-rows: 1
@@ -83,8 +84,8 @@ schematic, commit b544a99.
    * - Corner
      - Largest pin excursion from the source (mV)
    * - tt
-     - 123
+     - 108
    * - ss
-     - 116
+     - 90
    * - ff
-     - 127
+     - 137
