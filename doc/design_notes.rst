@@ -482,7 +482,7 @@ With the slice of commit 94f25c0 the decision bench (5 mV after a full-scale
 sample of the other sign) decided +5 mV low at ss and 125 C with the passives
 high, in both configurations, and met the row at -40 C (0.94 ns). A probe of
 the bench (design runs, 2026-12-23) showed the preamplifier handing the latch
-+12 mV at its clock edge and +17 to +20 mV after it, the right sign, so the
++10 mV at its clock edge and +15 to +18 mV after it, the right sign, so the
 latch itself chose wrong. Cause: the auto-zero line azb runs on channel B
 track 7 beside sp on track 6 for 15 um, and couples 1.73 fF to sp against
 0.48 fF to sn; sp moved to track 6 in note 23. A netlist edit that set the
