@@ -1,0 +1,173 @@
+# ------------------------------------------------------------
+# agreement.py  model against transistors on staircase transitions
+# ------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import model
+
+ROOT = Path(__file__).resolve().parent.parent
+
+LSB_MV = 50.0
+STEPS = 64
+STEP_MV = 25.0
+STARTS_MV = (-787.5, -775.0)
+CODES = 32
+
+
+class AgreementError(Exception):
+    pass
+
+
+# ------------------------------------------------------------
+# Records and transitions
+# ------------------------------------------------------------
+
+def read_steps(path, header):
+    """(input_mv, code) pairs of a step record whose first line is header."""
+    path = Path(path)
+    if not path.is_file():
+        raise AgreementError(f"no record {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != header:
+        raise AgreementError(f"{path}: missing header {' '.join(header)!r}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        fields = line.split()
+        if len(fields) != len(header):
+            raise AgreementError(f"{path}:{number}: {len(fields)} columns, expected {len(header)}")
+        try:
+            values = [float(f) for f in fields]
+        except ValueError:
+            raise AgreementError(f"{path}:{number}: not numbers: {line!r}") from None
+        rows.append(values)
+    if not rows:
+        raise AgreementError(f"{path}: no steps")
+    return rows
+
+
+def transistor_steps(path):
+    return [(row[1], int(row[2])) for row in read_steps(path, ["step", "input_mv", "code", "full"])]
+
+
+def model_steps(path, first_mv, count=STEPS):
+    rows = read_steps(path, ["sample", "code", "full"])
+    if len(rows) < count:
+        raise AgreementError(f"{path}: {len(rows)} samples, expected {count}")
+    return [(first_mv + STEP_MV * int(row[0]), int(row[1])) for row in rows[:count]]
+
+
+def transitions(steps):
+    """Input of the first step whose code reaches each code from 1 to 31."""
+    ordered = sorted(steps)
+    found = {}
+    for code in range(1, CODES):
+        for input_mv, value in ordered:
+            if value >= code:
+                found[code] = input_mv
+                break
+    return found
+
+
+def transition_error_lsb(model_record, transistor_record):
+    """Largest difference of code transitions between two sets of steps, in LSB."""
+    model_at = transitions(model_record)
+    transistor_at = transitions(transistor_record)
+    if set(model_at) != set(transistor_at):
+        missing = sorted(set(model_at) ^ set(transistor_at))
+        raise AgreementError(f"codes reached by one side only: {missing}")
+    if not model_at:
+        raise AgreementError("no code transition in the records")
+    return max(abs(model_at[c] - transistor_at[c]) for c in model_at) / LSB_MV
+
+
+# ------------------------------------------------------------
+# Transistor staircases
+# ------------------------------------------------------------
+
+def staircase_deck(header, netlist, first_mv, record):
+    """Deck text of the converter staircase starting at first_mv."""
+    converter = (ROOT / "benches" / "converter.inc").read_text()
+    converter = converter.replace(".include ip/cuarta_flash.spice", f".include {ROOT}/ip/cuarta_flash.spice")
+    converter = converter.replace("$ROOT", str(ROOT))
+    staircase = (ROOT / "benches" / "staircase.inc").read_text()
+    staircase, count = re.subn(r"(?m)^\.include benches/converter\.inc$", lambda _: converter, staircase)
+    if count != 1:
+        raise AgreementError("benches/staircase.inc: expected one include of the converter")
+    staircase, count = re.subn(r"(?m)^\.param first=\S+$", f".param first={first_mv / 1000:.6f}", staircase)
+    if count != 1:
+        raise AgreementError("benches/staircase.inc: expected one .param first line")
+    staircase = staircase.replace("staircase.rec", str(record))
+    return "\n".join([
+        f"converter staircase from {first_mv} mV",
+        f".include {header}",
+        f".include {netlist}",
+        ".param period=4n",
+        ".param tstep=10p",
+        staircase,
+        ".end",
+    ]) + "\n"
+
+
+def simulate(header, netlist, first_mv, folder):
+    record = folder / f"staircase_{abs(first_mv):.1f}.rec"
+    deck = folder / f"staircase_{abs(first_mv):.1f}.sp"
+    deck.write_text(staircase_deck(header, netlist, first_mv, record))
+    if record.exists():
+        record.unlink()
+    log = deck.with_suffix(".log")
+    with open(log, "w") as out:
+        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text):
+        raise AgreementError(f"ngspice failed on {deck}, see {log}")
+    steps = transistor_steps(record)
+    if len(steps) != STEPS:
+        raise AgreementError(f"{record}: {len(steps)} steps, expected {STEPS}")
+    return steps
+
+
+# ------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        seed = int(os.environ.get("SIGNOFF_SEED", "0") or 0)
+    except (KeyError, ValueError) as error:
+        print(f"agreement: environment not set by signoff: {error}", file=sys.stderr)
+        return 2
+    import model_parameters
+
+    try:
+        parameters = model_parameters.extract(folder)
+        path = folder / "model.params"
+        model_parameters.write_parameters(path, parameters)
+        binary = model.build(folder)
+
+        transistor, predicted = [], []
+        for first_mv in STARTS_MV:
+            transistor += simulate(header, netlist, first_mv, folder)
+            record = model.run(binary, path, seed + 1, folder / f"model_{abs(first_mv):.1f}.txt",
+                               "+stimulus=staircase", f"+first={first_mv / 1000:.6f}",
+                               f"+stepsize={STEP_MV / 1000:.6f}", f"+steps={STEPS}")
+            predicted += model_steps(record, first_mv)
+        value = transition_error_lsb(predicted, transistor)
+    except (AgreementError, model.ModelError, model_parameters.MeasureError) as error:
+        print(f"agreement: {error}", file=sys.stderr)
+        return 1
+    print(f"transition_error_lsb = {value:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
