@@ -56,11 +56,11 @@ def transistor_steps(path):
     return [(row[1], int(row[2])) for row in read_steps(path, ["step", "input_mv", "code", "full"])]
 
 
-def model_steps(path, first_mv, count=STEPS):
+def model_steps(path, first_mv, count=STEPS, step_mv=STEP_MV):
     rows = read_steps(path, ["sample", "code", "full"])
     if len(rows) < count:
         raise AgreementError(f"{path}: {len(rows)} samples, expected {count}")
-    return [(first_mv + STEP_MV * int(row[0]), int(row[1])) for row in rows[:count]]
+    return [(first_mv + step_mv * int(row[0]), int(row[1])) for row in rows[:count]]
 
 
 def transitions(steps):

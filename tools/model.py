@@ -47,7 +47,7 @@ def run(binary, parameters, seed, record, *options):
     if record.exists():
         record.unlink()
     log = record.with_suffix(".log")
-    command = [str(binary), f"+model_parameters={parameters}", f"+model_seed={seed}", f"+out={record}", *options]
+    command = [str(binary), f"+model_parameters={Path(parameters).resolve()}", f"+model_seed={seed}", f"+out={record}", *options]
     with open(log, "w") as out:
         result = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, cwd=record.parent)
     if result.returncode != 0 or not record.is_file():
