@@ -97,7 +97,7 @@ endmodule
 // ------------------------------------------------------------
 
 module logic_tb #(
-    parameter string MODEL_PARAMETERS = "tests/cases/logic_nominal.params"
+    parameter string MODEL_PARAMETERS = "tests/cases/model_nominal.params"
 );
 
     localparam real PERIOD_NS        = 4.0;

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TOP = "logic_tb"
 SOURCES = ["tb/logic_tb.sv", "rtl/cuarta_encoder.sv", "model/cuarta_flash_model.sv"]
-PARAMETERS = "tests/cases/logic_nominal.params"
+PARAMETERS = "tests/cases/model_nominal.params"
 JOBS = 2
 SEED = 1
 
