@@ -497,3 +497,30 @@ for sn) and the bench still decided +5 mV low at 125 C (0.91 ns at -40 C).
 Not kept. Two longer track timeouts (four delay stages of 0.35 and 0.45 um
 instead of 0.25 um) changed nothing, so the edge that upsets the latch is
 not the timeout. The row stands in signoff/pending in both configurations.
+
+
+26 The latch's input nodes balanced with a shield
+=================================================
+
+A probe of the decision bench at ss and 125 C on the extracted slice of
+commit 3bfd525 (design run, 2026-12-23) saved the latch nodes, the
+preamplifier outputs and azb. The preamplifier handed the latch +15 mV at the
+clock edge, and sn fell ahead of sp from the first 0.2 ns of the common-mode
+discharge, so the latch decided low. The auto-zero line azb switched only
+after done, 0.7 ns after the decision, and so did not upset it. Note 25 had
+the cause wrong. Its netlist edit helped only because it added load on sn.
+
+The extracted capacitances showed the latch's source nodes out of balance.
+dip coupled 3.15 fF to vss and 0.87 fF to the latch tail, while din coupled
+1.36 fF to vss and 2.08 fF to the tail. The tail falls with both nodes in the
+first phase, so din's load was effectively about 1.8 fF lighter than dip's, and
+din discharged faster. The cause is in channel A. dip on A0 lies above the
+device row, but din on A4 had only the empty track A5 between it and the tail
+on A6.
+
+Fix: a vss shield on A5 under the whole tail segment, tied to the vss track
+B0 by two metal3 links at x = +-4.6 um. DRC and LVS stayed clean. dip and din
+now couple 3.40 and 2.64 fF to vss and 0.84 and 1.49 fF to the tail. Decision
+bench on the extracted slice (design runs): 0.94 ns at ss and 125 C, 0.86 ns
+at ss and -40 C. The history bench at tt and ss was unchanged (memory 7.28
+and 13.31 mV, range shift 2.20 and 21.8 mV).

@@ -523,6 +523,13 @@ segment      A 2 tail    -26.03  26.03
 segment      A 3 outn     -6.58   6.58
 segment      A 4 din      -1.92   8.58
 segment      A 6 satail  -12.02  12.02
+
+# Shield between din and the latch tail, tied down to the vss track B0, so
+# that din sees vss above as dip sees the device row below. Unshielded, din
+# coupled 2.1 fF to the tail against 0.9 fF for dip, and the latch decided
+# +15 mV low at ss and 125 C.
+segment      A 5 vss     -12.02  12.02
+link_pair    4.6 {A 5 B 0}
 segment_pair A 7 sp       -9.02  -8.3
 segment_pair A 0 platep  -19.02 -12.3
 segment_pair A 1 vinp    -19.6  -16.58
