@@ -10,7 +10,7 @@ ENCODER := $(BUILD)/encoder
 
 ENCODER_SOURCES := rtl/cuarta_encoder_cosim.sv rtl/cuarta_encoder.sv
 
-.PHONY: all deps encoder converter sweeps test clean layout
+.PHONY: all deps encoder converter sweeps test clean layout reset flow
 
 all: converter layout
 
@@ -77,6 +77,16 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	    layout/core_slice.tcl < /dev/null > $(BUILD)/layout/magic.log 2>&1
 	@test -f $(BUILD)/layout/core_slice.gds || { tail -20 $(BUILD)/layout/magic.log; echo "no core_slice.gds built"; exit 1; }
+
+# ------------------------------------------------------------
+# Encoder reset test and flow
+# ------------------------------------------------------------
+
+reset:
+	$(PYTHON) tools/reset_test.py
+
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # ------------------------------------------------------------
 # Tests
