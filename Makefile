@@ -10,7 +10,7 @@ ENCODER := $(BUILD)/encoder
 
 ENCODER_SOURCES := rtl/cuarta_encoder_cosim.sv rtl/cuarta_encoder.sv
 
-.PHONY: all deps encoder converter sweeps test clean layout reset flow
+.PHONY: all deps encoder converter sweeps model-records test clean layout reset flow
 
 all: converter layout
 
@@ -65,6 +65,17 @@ sweeps: deps encoder layout
 	signoff sim signoff/sweeps/crossings.toml decision range_decision deadline history trim \
 	    --corner $(CROSSINGS) --samples 2 -j 6 --out $(BUILD)/signoff/crossings
 	signoff sim signoff/cuarta_flash.toml offset --corner tt --samples 300 -j 6 --out $(BUILD)/signoff/offset300
+
+# The model's long records at tt from the parameters of one model bench run
+# (sample 1, extracted slice): SNDR against amplitude with the adaptive and
+# the fixed full ladder, the spectrum at 0.7 Vpp, and INL and DNL from a fine
+# ramp. The two plots are written to doc/.
+MODEL_RUN := $(BUILD)/signoff/cuarta_flash.sim.model/spec/model/tt_sample_1
+
+model-records: deps layout
+	signoff sim signoff/cuarta_flash.toml model --corner tt --samples 1
+	$(PYTHON) tools/model_sweeps.py $(MODEL_RUN)/model.params $(BUILD)/model_records --plots doc \
+	    | tee $(BUILD)/model_records.txt
 
 # ------------------------------------------------------------
 # Core slice layout

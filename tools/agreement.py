@@ -115,7 +115,8 @@ def staircase_deck(header, netlist, first_mv, record):
     ]) + "\n"
 
 
-def simulate(header, netlist, first_mv, folder):
+def start(header, netlist, first_mv, folder):
+    """Start one transistor staircase; returns what finish() needs."""
     record = folder / f"staircase_{abs(first_mv):.1f}.rec"
     deck = folder / f"staircase_{abs(first_mv):.1f}.sp"
     deck.write_text(staircase_deck(header, netlist, first_mv, record))
@@ -123,9 +124,15 @@ def simulate(header, netlist, first_mv, folder):
         record.unlink()
     log = deck.with_suffix(".log")
     with open(log, "w") as out:
-        result = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
+    return process, deck, log, record
+
+
+def finish(run):
+    process, deck, log, record = run
+    returncode = process.wait()
     text = log.read_text()
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text):
+    if returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text):
         raise AgreementError(f"ngspice failed on {deck}, see {log}")
     steps = transistor_steps(record)
     if len(steps) != STEPS:
@@ -148,15 +155,19 @@ def main():
         return 2
     import model_parameters
 
+    # The two staircases run beside the block runs, one ngspice each, so
+    # that the bench takes about as long as one staircase.
+    runs = []
     try:
+        runs = [start(header, netlist, first_mv, folder) for first_mv in STARTS_MV]
         parameters = model_parameters.extract(folder)
         path = folder / "model.params"
         model_parameters.write_parameters(path, parameters)
         binary = model.build(folder)
 
         transistor, predicted = [], []
-        for first_mv in STARTS_MV:
-            transistor += simulate(header, netlist, first_mv, folder)
+        for first_mv, run in zip(STARTS_MV, runs):
+            transistor += finish(run)
             record = model.run(binary, path, seed + 1, folder / f"model_{abs(first_mv):.1f}.txt",
                                "+stimulus=staircase", f"+first={first_mv / 1000:.6f}",
                                f"+stepsize={STEP_MV / 1000:.6f}", f"+steps={STEPS}")
@@ -165,6 +176,11 @@ def main():
     except (AgreementError, model.ModelError, model_parameters.MeasureError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
+    finally:
+        for process, *_ in runs:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
     print(f"transition_error_lsb = {value:.3f}")
     return 0
 

@@ -29,7 +29,7 @@ class ModelError(Exception):
 
 def build(folder):
     """Verilate the model and its testbench in folder and return the binary."""
-    folder = Path(folder)
+    folder = Path(folder).resolve()
     log = folder / "verilator.log"
     command = ["verilator", "--binary", "--timing", "-Wno-fatal", "-j", "1", "--top-module", "model_tb",
                "--Mdir", str(folder / "model_obj"), "-o", "model_tb"] + [str(s) for s in SOURCES]
@@ -43,7 +43,7 @@ def build(folder):
 
 def run(binary, parameters, seed, record, *options):
     """Run the model testbench and return the path of its code record."""
-    record = Path(record)
+    record = Path(record).resolve()
     if record.exists():
         record.unlink()
     log = record.with_suffix(".log")

@@ -89,6 +89,7 @@ def plots(sweep, spectrum_codes, output):
     axis.set_ylabel("SNDR (dB)")
     axis.grid(True, linewidth=0.3)
     axis.legend(fontsize=8)
+    axis.set_title("Model at tt, parameters from the extracted slice", fontsize=9)
     figure.tight_layout()
     figure.savefig(output / "model_sndr_amplitude.png", dpi=100)
 
@@ -102,6 +103,7 @@ def plots(sweep, spectrum_codes, output):
     axis.set_ylabel("power (dB to the carrier)")
     axis.set_ylim(-90, 5)
     axis.grid(True, linewidth=0.3)
+    axis.set_title("Model at tt, 0.7 Vpp at 124.3 MHz, 1024 samples", fontsize=9)
     figure.tight_layout()
     figure.savefig(output / "model_spectrum.png", dpi=100)
 
