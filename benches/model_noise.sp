@@ -47,10 +47,11 @@ cq     q      0  10f
 
 * The open auto-zero switches leave the preamplifier gates floating. These
 * noiseless resistors hold them at the auto-zero level for the operating
-* point, and their 3 kHz corner with the sampling capacitors lies far below
-* the band.
-rholdp xdut.gp xdut.outp 1g noisy=0
-rholdn xdut.gn xdut.outn 1g noisy=0
+* point. 10 Mohm keeps the switch leakage at ff and 125 C from moving the
+* gates (1 Gohm let them drift 96 mV), and its 0.4 MHz corner with the
+* sampling capacitors still lies below the band.
+rholdp xdut.gp xdut.outp 10meg noisy=0
+rholdn xdut.gn xdut.outn 10meg noisy=0
 
 .control
 op

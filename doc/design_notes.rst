@@ -524,3 +524,17 @@ now couple 3.40 and 2.64 fF to vss and 0.84 and 1.49 fF to the tail. Decision
 bench on the extracted slice (design runs): 0.94 ns at ss and 125 C, 0.86 ns
 at ss and -40 C. The history bench at tt and ss was unchanged (memory 7.28
 and 13.31 mV, range shift 2.20 and 21.8 mV).
+
+
+27 Floating preamplifier gates in the noise run at ff
+=====================================================
+
+The model bench's noise run holds one slice in its compare phase with the
+auto-zero switches open, so the preamplifier gates float, and two noiseless
+1 Gohm resistors to the preamplifier outputs held them for the operating
+point. At ff, 1.89 V and 125 C (design run of the model bench on the
+extracted slice, 2026-12-23) the leakage of the open low-threshold switches
+moved the gates 96 mV from the auto-zero level, and the bench stopped on its
+own 20 mV check. Fix: 10 Mohm resistors, which leave 1.0 mV at ff. Their
+corner with the 42 fF sampling capacitors is 0.4 MHz, below the band of
+10 MHz to 100 GHz, and the output noise at ff moved from 1.400 to 1.408 mV.

@@ -108,3 +108,13 @@ def test_staircase_deck_starts_where_asked(tmp_path):
     assert ".param first=-0.775000" in deck
     assert ".param first=-0.787500" not in deck
     assert "benches/converter.inc" not in deck and "cuarta_flash.spice" in deck
+
+
+def test_log_with_unloaded_encoder_fails():
+    text = ("Cannot open shared library build/encoder/cuarta_encoder_cosim.so\n"
+            "Instance: aencoder   Message: d_cosim failed to load simulation binary build/encoder/cuarta_encoder_cosim.so.\n")
+    assert agreement.log_failed(text)
+
+
+def test_clean_log_passes():
+    assert not agreement.log_failed("Warning: redefinition of .subckt strongarm, ignored\nNo. of Data Rows : 159\n")

@@ -115,6 +115,12 @@ def staircase_deck(header, netlist, first_mv, record):
     ]) + "\n"
 
 
+def log_failed(text):
+    """True if an ngspice log shows an error, a stopped run or an encoder that
+    d_cosim could not load (ngspice then runs on with the codes at zero)."""
+    return bool(re.search(r"(?im)^\s*error|simulation interrupted|timestep too small|d_cosim failed", text))
+
+
 def start(header, netlist, first_mv, folder):
     """Start one transistor staircase; returns what finish() needs."""
     record = folder / f"staircase_{abs(first_mv):.1f}.rec"
@@ -132,7 +138,7 @@ def finish(run):
     process, deck, log, record = run
     returncode = process.wait()
     text = log.read_text()
-    if returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text):
+    if returncode != 0 or log_failed(text):
         raise AgreementError(f"ngspice failed on {deck}, see {log}")
     steps = transistor_steps(record)
     if len(steps) != STEPS:
