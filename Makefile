@@ -67,15 +67,16 @@ sweeps: deps encoder layout
 	signoff sim signoff/cuarta_flash.toml offset --corner tt --samples 300 -j 6 --out $(BUILD)/signoff/offset300
 
 # The model's long records at tt from the parameters of one model bench run
-# (sample 1, extracted slice): SNDR against amplitude with the adaptive and
-# the fixed full ladder, the spectrum at 0.7 Vpp, and INL and DNL from a fine
-# ramp. The two plots are written to doc/.
+# (the first of two mismatch samples, extracted slice): SNDR against
+# amplitude with the adaptive and the fixed full ladder, the spectrum at
+# 0.7 Vpp, and INL and DNL from a fine ramp. The two plots go to doc/.
 MODEL_RUN := $(BUILD)/signoff/cuarta_flash.sim.model/spec/model/tt_sample_1
 
 model-records: deps layout
-	signoff sim signoff/cuarta_flash.toml model --corner tt --samples 1
+	signoff sim signoff/cuarta_flash.toml model --corner tt --samples 2
 	$(PYTHON) tools/model_sweeps.py $(MODEL_RUN)/model.params $(BUILD)/model_records --plots doc \
-	    | tee $(BUILD)/model_records.txt
+	    > $(BUILD)/model_records.txt
+	cat $(BUILD)/model_records.txt
 
 # ------------------------------------------------------------
 # Core slice layout
