@@ -233,7 +233,7 @@ signoff/pending with their causes.
      - transistors
    * - Core offset sigma, untrimmed
      - 8 mV
-     - 3.61 mV
+     - 3.63 mV
      - tt, 30 samples
      - transistors
    * - Range thresholds after trim
@@ -253,12 +253,12 @@ signoff/pending with their causes.
      - model and transistors
    * - Stored sample memory, input-referred
      - 6.25 mV
-     - 7.3 mV at tt, 13.2 mV at ss (missed)
+     - 7.3 mV at tt, 13.3 mV at ss (missed)
      - tt, ss, ff
      - transistors
    * - Power at 250 MS/s, both ladders included
      - 20 mW
-     - 13.76 mW
+     - 13.79 mW
      - tt
      - transistors
    * - Reference span at the pins, 5 ohm sources
@@ -296,7 +296,7 @@ switches, plate charging and the phase generator).
      - 6.6
      - total less the rows above
    * - Total
-     - 13.76
+     - 13.79
      - staircase bench, CI run
 
 8 Noise

@@ -538,3 +538,120 @@ moved the gates 96 mV from the auto-zero level, and the bench stopped on its
 own 20 mV check. Fix: 10 Mohm resistors, which leave 1.0 mV at ff. Their
 corner with the 42 fF sampling capacitors is 0.4 MHz, below the band of
 10 MHz to 100 GHz, and the output noise at ff moved from 1.400 to 1.408 mV.
+
+
+28 Encoder slack at the slow corner
+===================================
+
+The encoder's first RTL counted the fifteen thermometer bits in one stage,
+and the sky130hd flow (flow/run_flow.py, ss_100C_1v60 with maximum wiring,
+5 % derate, 2.5 ns clock) gave -2.55 ns of slow slack, with 0 violations and
++0.10 ns at the fast corner. The worst path ran from therm_sampled through an
+xor3, or3 and maj3 chain to count_held and arrived at 5.17 ns. Cause: ABC
+mapped the count against the typical library, where or4, maj3 and xor3
+cells are quick, but at ss they take 0.65 to 1.5 ns each, and the whole
+count sat in one stage.
+
+Trials outside the repository first split the count into three five-input
+counts in the second stage and their sum in the third (-0.56 ns; +0.47 ns
+with a 4 ns clock), the same without reset on the inner registers
+(-0.49 ns), and a third logic stage, which the two-cycle latency does not
+allow (-0.42 ns). They were not kept.
+
+The present RTL sorts therm[7:0] and therm[14:8] into two vectors whose bit k
+is set when at least k inputs are set, which is AND-OR logic without carries
+and stays an exact ones count for any pattern of bubbles, and stores four
+group parities. The second stage merges the two vectors, reads the count
+from them and applies the range merge as wiring. ABC maps against the ss
+library, a list of slow cells (stacked p-channel devices or a second internal
+stage) is kept out of mapping and repair, and the input and middle registers
+each have a copy in a kept module that shares their fanout. A comparison in
+Icarus of the old and new RTL over all 65,536 input patterns with a reset in
+the middle found no difference in 131,076 cycles. The table below gives the
+flow runs of the attempts (design runs, 2026-12-23, routed layout).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Slow slack (ns)
+     - Fast slack (ns)
+     - Limited by
+   * - one-stage count, typical mapping
+     - -2.553
+     - +0.103
+     - fifteen-input count in one stage
+   * - sorted halves, ss mapping, slow cells kept out
+     - -0.426
+     - +0.101
+     - input register clock-to-Q of 1.09 ns from its fanout
+   * - the same with the merges written out
+     - -0.425
+     - +0.101
+     - input register clock-to-Q and a 0.32 ns rebuffer
+   * - input register copy in a kept module
+     - -0.186
+     - +0.100
+     - parity path to code[0] and code[1]
+   * - four group parities stored in the first stage
+     - -0.155
+     - +0.099
+     - count bit 3 through a loaded middle register
+   * - middle register copy (kept)
+     - -0.102
+     - +0.099
+     - register overhead in both stages
+   * - the same at 50 % utilisation and density 0.70
+     - -0.164
+     - +0.098
+     - worse
+   * - the same with a setup repair margin of 0.3 ns
+     - -0.201
+     - +0.103
+     - worse
+   * - the same at density 0.45
+     - -0.107
+     - +0.099
+     - no gain
+   * - the same with a setup repair margin of 0.2 ns
+     - -0.131
+     - +0.103
+     - worse
+   * - two merge trees, one from each input register copy
+     - -0.549
+     - +0.098
+     - synthesis mapped slow or2_4 cells
+   * - the same at density 0.70
+     - -0.107
+     - +0.098
+     - no gain
+
+Larger flip-flops do not help, because at ss the slow library gives
+dfrtp_4 a fall clock-to-Q 0.15 to 0.2 ns longer than dfrtp_1 at these loads
+of 5 to 25 fF. In the kept design the worst path runs from the copy of
+lower_held[4] through four gates to code[1], with a clock-to-Q of 0.85 ns
+into a large a221oi input, and the clock-to-Q, setup and uncertainty take
+about 1.25 ns
+of each 2.5 ns stage at ss, and both stages are within 0.1 ns of closing.
+The input paths have +0.22 ns and the outputs +0.31 ns, so the port budgets
+do not limit. The row slack_slow stands in signoff/pending with its best
+figure.
+
+
+29 Deadline bench at ff with the shielded slice
+===============================================
+
+In the CI run of commit 8043a78, the first with the vss shield of note 26,
+the deadline bench counted 4 wrong selections at ff (1.89 V, 125 C) in
+mismatch sample 1, and 0 in the other eleven runs; with the slice of commit
+dee9098 every run gave 0. The bench bisects the input onto the positive
+range comparator's threshold (355.1 mV here), so that its latch is still
+resolving at the deadline. At the deadline a_above was 0.907 V and a_below
+0.960 V, both within 40 mV of half supply. The phase generator took that as
+undecided and gave the full ladder consistently (full flag set, slice 12
+decided on the full tap, the reduced ladder never above 15 mV), but the
+bench counts a latch output above half supply as a decision and so expected
+the reduced ladder, its flag and its decision, which makes all four checks
+wrong. Whether the bench's half-supply reading or the phase generator's
+gate threshold should define a decision at the deadline was not settled in
+this session, and no fix was tried. The row stands in signoff/pending.

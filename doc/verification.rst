@@ -7,32 +7,37 @@ Cuarta-flash verification record
 
 The figures below were simulated in ngspice 45 with the sky130A models through
 ``signoff``. Each row names its run and whether it comes from the schematic
-netlists or the extracted core slice. Two kinds of run made them:
+netlists, the extracted core slice or the model. These kinds of run made them:
 
-* CI run: ``bash .ci/run`` in a clean clone of commit dee9098 with ``../shared``
+* CI run: ``bash .ci/run`` in a clean clone of commit 8043a78 with ``../shared``
   beside it (read-only) and an empty HOME, on 2026-12-23, which ran ``signoff
-  run`` whole on both configurations: SIGNOFF FAIL for core_slice (its
-  decision row, since entered in the pending list) and SIGNOFF OPEN for
-  cuarta_flash, with every failing item on the pending list. In that run
-  every converter bench simulated the drawn slice's extracted netlist
-  (Magic, capacitance only) in all fifteen places, as build/signoff/
+  run`` whole on both configurations: SIGNOFF PASS for core_slice and SIGNOFF
+  FAIL for cuarta_flash, whose deadline row missed (design notes, section 29)
+  and has since been entered in the pending list. The encoder RTL of that
+  commit is the one-stage count; its successor (commit 8f8de2b) was timed in
+  design runs of the flow. In that run every converter
+  bench and the model's block runs simulated the drawn slice's extracted
+  netlist (Magic, capacitance only) in all fifteen places, as build/signoff/
   cuarta_flash/netlists/core_slice.spice shows; signoff's own table calls
   those rows "schematic" (pending row tool_extracted_label).
+* Earlier CI runs: commit dee9098 (the first with the extracted slice) and
+  commit 46e5e6f (the schematic slice), cited where a figure comes from them.
 * Design runs: ``signoff sim signoff/cuarta_flash.toml BENCH --corner C`` on
   2026-12-23. Sections 3 and 4 come from design runs on the schematic of
   commit b544a99, before the slice was drawn and resized; the first-cut
   figures in section 3 come from the same history bench on the circuit of
-  commit 81af4f7. The design notes, sections 23 to 25, give the design runs
+  commit 81af4f7. The design notes, sections 23 to 27, give the design runs
   on the extracted slice.
 
 2 Results
 =========
 
 The table gives each row with its worst figure over the corners and samples
-that the row names, from the CI run of commit dee9098, extracted slice. The
-misses stand in signoff/pending with their causes. On the schematic slice
-before its resizing (CI run of commit 46e5e6f) every row here was met except
-range_in_converter (8.24 mV at ss).
+that the row names, from the CI run of commit 8043a78. The transistor rows use
+the extracted slice, and the sndr rows use the model with parameters from the
+extracted slice. The misses stand in signoff/pending with their causes. On
+the schematic slice before its resizing (CI run of commit 46e5e6f) every
+transistor row here was met except range_in_converter (8.24 mV at ss).
 
 .. list-table::
    :header-rows: 1
@@ -63,24 +68,32 @@ range_in_converter (8.24 mV at ss).
      - tt, ss, ff
    * - power
      - 20 mW
-     - 13.76 mW
+     - 13.79 mW
      - tt
    * - decision_time, both configurations
      - 1.5 ns
-     - 0.937 ns at -40 C; no value at 125 C, missed
-     - ss
+     - 0.936 ns
+     - ss, 125 C (0.862 ns at -40 C)
    * - offset_sigma
      - 8 mV
-     - 3.61 mV
+     - 3.63 mV
      - tt, 30 samples
    * - range_threshold_positive
      - 355 to 395 mV
-     - 371.3 to 384.3 mV
+     - 371.25 to 384.25 mV
      - tt, ss, ff, 4 samples each
    * - range_threshold_negative
      - 355 to 395 mV
-     - 366.3 to 384.3 mV
+     - 366.25 to 384.25 mV
      - tt, ss, ff, 4 samples each
+   * - sndr (model)
+     - 22 dB
+     - 23.55 dB
+     - tt sample 2 (23.71 at ff, 24.11 at ss)
+   * - model_agreement
+     - 0.5 LSB
+     - 0.5 LSB
+     - tt
    * - range_decision
      - -0.1 ns
      - -0.166 ns
@@ -91,32 +104,52 @@ range_in_converter (8.24 mV at ss).
      - ss, -40 C (-0.271 at 125 C)
    * - deadline
      - 0
-     - 0
-     - tt, ss, ff, 4 samples each
+     - 4, missed
+     - ff sample 1 (0 in the other eleven runs)
    * - range_jump
      - 0 samples
      - 1, missed
      - ss (0 at tt and ff)
    * - sample_memory
      - 6.25 mV
-     - 13.19 mV, missed
-     - ss (7.27 at tt, missed; 5.26 at ff)
+     - 13.31 mV, missed
+     - ss (7.28 at tt, missed; 5.26 at ff)
    * - range_in_converter
      - 2 mV
-     - 20.6 mV, missed
-     - ss (2.21 at tt, missed; 1.53 at ff)
+     - 21.77 mV, missed
+     - ss (2.20 at tt, missed; 1.53 at ff)
    * - bottom_plate_gap
      - 0.1 ns
      - 0.214 ns
      - ss (0.136 at tt, 0.085 at ff, printed only)
+   * - logic_bench
+     - 0 failures
+     - 0
+     - no analog corner
+   * - logic_reset
+     - 0 outputs
+     - 0
+     - no analog corner
+   * - flow_violations
+     - 0
+     - 0
+     - routed encoder
+   * - slack_slow
+     - 0 ns
+     - -0.102 ns, missed (design run of commit 8f8de2b; -2.553 ns in the CI run)
+     - ss_100C_1v60, 5 % derate
+   * - slack_fast
+     - 0 ns
+     - +0.099 ns (design run of commit 8f8de2b; +0.103 ns in the CI run)
+     - ff_n40C_1v95, 5 % derate
+   * - sndr_stretch (model)
+     - 24 dB
+     - 23.55 dB, missed
+     - 5 of 9 runs below 24 dB (tt and ff)
    * - convert_400 (stretch)
      - 0 steps
      - 22 steps
      - tt
-   * - sndr, sndr_stretch, model_agreement, logic rows
-     - see the limits file
-     - not measured
-     - the model, the logic bench and the flow are not built
 
 The pin span vrefp - vrefn printed by the staircase bench is 0.788 V at tt,
 0.789 V at ss and 0.787 V at ff.
@@ -259,7 +292,98 @@ The staircase at a 50 ps step gave the same 64 codes as at 10 ps at tt and ff
 but not at ss (steps +-412.5 mV one code further out), so the staircase keeps
 its 10 ps step (design note 18).
 
-6 CPU time
+6 Model and encoder
+===================
+
+The model bench runs its blocks at the corner and mismatch sample that CI
+gives it, on the same netlists as the converter benches. It takes the ladder
+taps from an operating point, the offsets of all fifteen slices from one
+bisection deck, the range thresholds at the codes that the trim procedure
+picks, the range decision delay, regeneration time constant and deadline
+from the range path alone, the aperture, tracking time constant, gain and
+memory from a five-sample transient of the whole converter, and the noise
+from .noise (datasheet, section 8). It then runs the model in Verilator on
+1024 samples of a 0.35 V sine at 124.3 MHz (509 cycles). The agreement bench
+makes the same block runs and two transistor staircases of 64 steps from
+-787.5 and -775 mV, which together resolve every transition to 12.5 mV.
+
+The table below gives the model's SNDR for the three mismatch samples at each
+corner, from the CI run of commit 8043a78.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - SNDR, lowest and highest of 3 samples (dB)
+   * - tt
+     - 23.55 to 24.01
+   * - ss
+     - 24.11 to 24.57
+   * - ff
+     - 23.71 to 23.98
+
+At tt the agreement bench found the largest difference at codes 9 to 11,
+where the transistors' transitions lie 25 mV nearer mid-scale than the
+model's (-312.5 against -337.5 mV for code 9), and 12.5 mV at most elsewhere
+(design run of commit 0b63b0d; the CI run gave the same 0.5 LSB). The model's
+memory parameter, read as a ratio of gate differences at the core latch
+edge, is below 0.01 %, so the model does not carry the 7.3 mV input-bus
+memory of the history bench at tt. That memory pulls the transistors'
+reduced-range codes toward mid-scale after a staircase step and is the
+likely cause of the half-LSB difference, which meets the row with no margin.
+
+``make model-records`` ran the model bench at tt and then the model's long
+records on the parameters of its first mismatch sample (design run of
+2026-12-23, extracted slice). The table below gives the SNDR against input
+amplitude in dBFS of the 1.6 Vpp full range, with the adaptive range and with
+both range thresholds moved below zero so that every sample takes the full
+ladder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Amplitude (dBFS)
+     - Adaptive (dB)
+     - Full ladder only (dB)
+   * - -30
+     - 6.29
+     - 6.29
+   * - -24
+     - 6.31
+     - 6.31
+   * - -20
+     - 12.28
+     - 6.31
+   * - -16
+     - 16.62
+     - 6.25
+   * - -12
+     - 19.00
+     - 13.22
+   * - -8
+     - 23.54
+     - 16.63
+   * - -4
+     - 24.67
+     - 21.61
+   * - 0
+     - 27.50
+     - 25.87
+
+The same run gave 24.01 dB at 0.7 Vpp, and a ramp of 3200 steps of 0.5 mV
+gave an INL of 0.40 LSB and a DNL of 0.35 LSB at most against the ideal
+transfer (tests/cases/model_nominal.params).
+
+The encoder's self-checking bench (tb/logic_tb.sv in Verilator around the
+model) printed 0 failures in 8208 checked outputs, and the reset test in Icarus 0
+unknown outputs with the clock running and stopped (CI run of commit
+8043a78). The sky130hd flow routed the encoder with 0 violations; on the RTL
+of commit 8f8de2b its slack was -0.102 ns at the slow corner and +0.099 ns at
+the fast one (design run), against -2.553 and +0.103 ns for the one-stage
+count in the CI run. The attempts at the slow-corner slack
+are in the design notes, section 28.
+
+7 CPU time
 ==========
 
 Each ngspice run uses one thread. The times below are the user time of one

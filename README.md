@@ -28,38 +28,52 @@ reduced strings never reaches their taps.
 
 ## 2 Results
 
-The figures below come from the clean-clone CI run of commit dee9098 on 2026-12-23 (`signoff run` on both
-configurations: SIGNOFF OPEN for cuarta_flash, SIGNOFF FAIL for core_slice before its decision row was entered in the
-pending list). Every converter row simulates the drawn core slice's extracted netlist (Magic, capacitance only) in all
-fifteen places, with the schematics of the other blocks; signoff's own tables call these rows "schematic" (a pending
-row starting with "tool:"). Rows marked missed stand in `signoff/pending` with their causes; the design notes,
-sections 23 to 25, record the attempts. The verification record in doc/ gives every row and the runs behind it.
+The figures below come from the clean-clone CI run of commit 8043a78 on 2026-12-23 (`signoff run` on both
+configurations: SIGNOFF PASS for core_slice, SIGNOFF FAIL for cuarta_flash because of its deadline row, which has since
+been entered in the pending list), except the encoder's slack, which comes from a design run of the flow on the RTL of
+commit 8f8de2b, merged after that CI run. Every converter row simulates the drawn core slice's extracted netlist (Magic,
+capacitance only) in all fifteen places, with the schematics of the other blocks; signoff's own tables call these rows
+"schematic" (a pending row starting with "tool:"). The model's parameters come from block runs on the same netlists at
+the same corner and sample. Rows marked missed stand in `signoff/pending` with their causes; the design notes record
+the attempts. The verification record in doc/ gives every row and the runs behind it, and the datasheet describes the
+macro.
 
 | Figure | Limit | Result | Corners | Source |
 |---|---|---|---|---|
-| Staircase steps in the wrong range, decreasing or outside their bound | 0 | 9 steps, missed | ss (0 at tt and ff) | extracted slice, CI run |
-| Staircase reversals | 0 | 0 | tt, ss, ff | extracted slice, CI run |
-| Largest code error, reduced range | 1.0 LSB | 1.25 LSB, missed | ss (0.75 at tt and ff) | extracted slice, CI run |
-| Largest code error, full range, in reduced LSBs | 1.5 LSB | 1.25 LSB | tt, ss, ff | extracted slice, CI run |
-| Power at 250 MS/s, both ladders included | 20 mW | 13.76 mW | tt | extracted slice, CI run |
-| Core decision time at 5 mV overdrive | 1.5 ns | 0.94 ns at -40 C; no value at 125 C, missed | ss at 1.71 V | extracted slice, CI run (both configurations) |
-| Core input-referred offset sigma, untrimmed | 8 mV | 3.61 mV | tt, 30 samples | extracted slice, CI run |
-| Range thresholds after trim | 355 to 395 mV | 366.3 to 384.3 mV | tt, ss, ff, 4 samples | extracted slice, CI run |
-| Range decision at 15 mV against the deadline | -0.1 ns | -0.17 ns | tt, ss (-40, 125 C), ff | extracted slice, CI run |
-| Wrong ladder selections, input on the range threshold | 0 | 0 | tt, ss, ff, 4 samples | extracted slice, CI run |
-| Range-jump sequence, wrong range or code | 0 | 1 sample, missed | ss (0 at tt and ff) | extracted slice, CI run |
-| Stored sample memory, input-referred | 6.25 mV | 13.19 mV, missed | ss (7.27 at tt, missed; 5.26 at ff) | extracted slice, CI run |
-| Range threshold in the converter against the range path alone | 2 mV | 20.6 mV, missed | ss (2.2 at tt, 1.5 at ff) | extracted slice, CI run |
-| Auto-zero switch off to first input gate edge | 0.1 ns | 0.21 ns | ss (0.14 at tt, 0.08 at ff) | extracted slice, CI run |
-| Reference span at the pins, 5 ohm sources | | 0.788 V | tt (0.789 ss, 0.787 ff) | extracted slice, CI run |
-| Staircase at 400 MS/s (stretch) | 0 | 22 steps | tt | extracted slice, CI run |
-| SNDR, model agreement, encoder bench, reset test and flow | | not built | | |
+| Staircase steps in the wrong range, decreasing or outside their bound | 0 | 9 steps, missed | ss (0 at tt and ff) | extracted slice |
+| Staircase reversals | 0 | 0 | tt, ss, ff | extracted slice |
+| Largest code error, reduced range | 1.0 LSB | 1.25 LSB, missed | ss (0.75 at tt and ff) | extracted slice |
+| Largest code error, full range, in reduced LSBs | 1.5 LSB | 1.25 LSB | tt, ss, ff | extracted slice |
+| Power at 250 MS/s, both ladders included | 20 mW | 13.79 mW | tt | extracted slice |
+| Core decision time at 5 mV overdrive | 1.5 ns | 0.94 ns | ss at 1.71 V, 125 C (0.86 ns at -40 C) | extracted slice (both configurations) |
+| Core input-referred offset sigma, untrimmed | 8 mV | 3.63 mV | tt, 30 samples | extracted slice |
+| Range thresholds after trim | 355 to 395 mV | 366.3 to 384.3 mV | tt, ss, ff, 4 samples | extracted slice |
+| SNDR, 0.7 Vpp sine at 124.3 MHz | 22 dB | 23.5 dB | tt, ss, ff, 3 samples | model |
+| Model against transistors, staircase transitions | 0.5 LSB | 0.5 LSB | tt | model and extracted slice |
+| Range decision at 15 mV against the deadline | -0.1 ns | -0.17 ns | tt, ss (-40, 125 C), ff | extracted slice |
+| Wrong ladder selections, input on the range threshold | 0 | 4, missed | ff sample 1 (0 in the other 11 runs) | extracted slice |
+| Range-jump sequence, wrong range or code | 0 | 1 sample, missed | ss (0 at tt and ff) | extracted slice |
+| Stored sample memory, input-referred | 6.25 mV | 13.31 mV, missed | ss (7.28 at tt, missed; 5.26 at ff) | extracted slice |
+| Range threshold in the converter against the range path alone | 2 mV | 21.8 mV, missed | ss (2.2 at tt, 1.5 at ff) | extracted slice |
+| Auto-zero switch off to first input gate edge | 0.1 ns | 0.21 ns | ss (0.14 at tt, 0.08 at ff) | extracted slice |
+| Encoder bench failures | 0 | 0 | no analog corner | encoder RTL with the model |
+| Encoder unknown outputs after reset | 0 | 0 | no analog corner | encoder RTL in Icarus |
+| Encoder routing and antenna violations | 0 | 0 | sky130hd flow | routed encoder |
+| Encoder slack, slow corner, 5 % derate | 0 ns | -0.10 ns, missed | ss_100C_1v60 | routed encoder, design run |
+| Encoder slack, fast corner, 5 % derate | 0 ns | +0.10 ns | ff_n40C_1v95 | routed encoder, design run |
+| SNDR (stretch) | 24 dB | 23.5 dB | tt, ss, ff, 3 samples | model |
+| Staircase at 400 MS/s (stretch) | 0 | 22 steps | tt | extracted slice |
 
-On the schematic slice (CI run of commit 46e5e6f, before the slice was resized for its drawing) every row above
-except the range shift was met; the drawn slice's gates are about twice as slow against their wiring, which costs the
-slow corner its margins (design note 23).
+On the schematic slice (CI run of commit 46e5e6f, before the slice was resized for its drawing) every transistor row
+above except the range shift was met; the drawn slice's gates are about twice as slow against their wiring, which
+costs the slow corner its margins (design note 23).
 
 ![Staircase at tt](doc/staircase_tt.png)
+
+The model's SNDR against amplitude, with the adaptive range and with the full ladder alone, shows what the technique
+gains for small echoes (`make model-records`, model at tt with parameters from the extracted slice):
+
+![SNDR against amplitude](doc/model_sndr_amplitude.png)
 
 The core slice is drawn in Magic Tcl (layout/core_slice.tcl, 58.5 × 34.0 µm, DRC and LVS clean in
 signoff/core_slice.toml) and its extracted netlist stands in all fifteen places of the converter.
@@ -78,6 +92,8 @@ failing item is on the list in `signoff/pending`, which CI prints.
 | `signoff run signoff/cuarta_flash.toml` | runs every converter bench at its corners and judges each row |
 | `signoff run signoff/core_slice.toml` | checks the drawn slice (DRC, LVS, extraction) and its decision row |
 | `make sweeps` | runs each block's shortest bench at the crossings between the corners, outside CI |
+| `make model-records` | runs the model bench at tt, then the model's SNDR sweep, spectrum, INL and DNL, and writes the two model plots in doc/ |
+| `make reset`, `make flow` | the encoder's reset test in Icarus, and the encoder through the sky130hd flow |
 
 `make` builds everything, runs the converter staircase at the typical corner, prints its rows and writes the staircase
 plot to build/staircase_tt.png. `.ci/run` installs the Debian packages CI needs, runs `make test` and then
@@ -91,7 +107,10 @@ plot to build/staircase_tt.png. `.ci/run` installs the Debian packages CI needs,
 | layout/ | the Magic Tcl script of the core slice |
 | benches/ | ngspice decks, one a bench, and the history bench's measurement |
 | rtl/ | the encoder and its d_cosim wrapper |
-| tools/ | staircase figures, the trim procedure and the layout picture |
+| model/ | the real-number model and its testbench |
+| tb/ | the encoder's self-checking bench and reset test |
+| flow/ | the encoder's sky130hd flow script, configuration and constraints |
+| tools/ | staircase figures, the trim procedure, the model's parameters, SNDR and agreement, and the plots |
 | tests/ | unit tests, test cases and planted faults |
 | signoff/ | sign-off configurations, the locked limits copies, the pending list and the crossings configuration |
 | doc/ | datasheet notes, design review, design notes and verification record |
