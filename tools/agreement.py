@@ -11,6 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import model
+from trim import log_failed  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -113,12 +114,6 @@ def staircase_deck(header, netlist, first_mv, record):
         staircase,
         ".end",
     ]) + "\n"
-
-
-def log_failed(text):
-    """True if an ngspice log shows an error, a stopped run or an encoder that
-    d_cosim could not load (ngspice then runs on with the codes at zero)."""
-    return bool(re.search(r"(?im)^\s*error|simulation interrupted|timestep too small|d_cosim failed", text))
 
 
 def start(header, netlist, first_mv, folder):

@@ -194,7 +194,7 @@ def run_deck(name, template, folder, **fields):
     with open(log, "w") as out:
         result = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
     output = log.read_text()
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", output):
+    if result.returncode != 0 or trim.log_failed(output):
         raise MeasureError(f"ngspice failed in {name}, see {log}")
     return output
 

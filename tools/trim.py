@@ -196,6 +196,12 @@ def condition_header(source, target, temp, vdd):
     Path(target).write_text(text)
 
 
+def log_failed(text):
+    """True if an ngspice log shows an error, a stopped run or an encoder that
+    d_cosim could not load (ngspice then runs on with the codes at zero)."""
+    return bool(re.search(r"(?im)^\s*error|simulation interrupted|timestep too small|d_cosim failed", text))
+
+
 def simulate(name, schedule, header, netlist, vdd, folder):
     vinp, vinn, trims = schedule.waves(vdd)
     record = folder / f"{name}.data"
@@ -216,7 +222,7 @@ def simulate(name, schedule, header, netlist, vdd, folder):
         result = subprocess.run(["ngspice", "-b", str(deck_path)], stdout=out, stderr=subprocess.STDOUT,
                                 cwd=folder)
     text = log.read_text()
-    if result.returncode != 0 or re.search(r"(?im)^\s*error|simulation interrupted|timestep too small", text):
+    if result.returncode != 0 or log_failed(text):
         raise MeasureError(f"ngspice failed in {name}, see {log}")
     times, traces = read_waveforms(record)
     if times[-1] < schedule.stop_ns() * 1e-9 * 0.999:
