@@ -142,38 +142,136 @@ xrg31c   g31    vrefp  vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xrg31d   g31    vrefp  vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 
 * Reduced string
-xrw0   vrefn  w1     vss sky130_fd_pr__res_high_po w=5.73 l=0.95  ; 125 ohm with both heads, wide for 0.9 % matching
-xrw1   w1     w2     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw2   w2     w3     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw3   w3     w4     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw4   w4     w5     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw5   w5     w6     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw6   w6     w7     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw7   w7     w8     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw8   w8     w9     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw9   w9     w10    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw10  w10    w11    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw11  w11    w12    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw12  w12    w13    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw13  w13    w14    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw14  w14    w15    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw15  w15    w16    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw16  w16    w17    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw17  w17    w18    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw18  w18    w19    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw19  w19    w20    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw20  w20    w21    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw21  w21    w22    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw22  w22    w23    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw23  w23    w24    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw24  w24    w25    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw25  w25    w26    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw26  w26    w27    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw27  w27    w28    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw28  w28    w29    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw29  w29    w30    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw30  w30    w31    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xrw31  w31    vrefp  vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+* Built like the full string, 1 kohm in all, because at 4 kohm the plates'
+* kick left the reduced taps 42 mV short at the core latch edge at ss.
+xrw0a   vrefn  w1     vss sky130_fd_pr__res_high_po w=5.73 l=0.95  ; 31.25 ohm a segment
+xrw0b   vrefn  w1     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw0c   vrefn  w1     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw0d   vrefn  w1     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw1a   w1     w2     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw1b   w1     w2     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw1c   w1     w2     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw1d   w1     w2     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw2a   w2     w3     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw2b   w2     w3     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw2c   w2     w3     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw2d   w2     w3     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw3a   w3     w4     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw3b   w3     w4     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw3c   w3     w4     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw3d   w3     w4     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw4a   w4     w5     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw4b   w4     w5     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw4c   w4     w5     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw4d   w4     w5     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw5a   w5     w6     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw5b   w5     w6     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw5c   w5     w6     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw5d   w5     w6     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw6a   w6     w7     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw6b   w6     w7     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw6c   w6     w7     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw6d   w6     w7     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw7a   w7     w8     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw7b   w7     w8     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw7c   w7     w8     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw7d   w7     w8     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw8a   w8     w9     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw8b   w8     w9     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw8c   w8     w9     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw8d   w8     w9     vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw9a   w9     w10    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw9b   w9     w10    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw9c   w9     w10    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw9d   w9     w10    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw10a  w10    w11    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw10b  w10    w11    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw10c  w10    w11    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw10d  w10    w11    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw11a  w11    w12    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw11b  w11    w12    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw11c  w11    w12    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw11d  w11    w12    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw12a  w12    w13    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw12b  w12    w13    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw12c  w12    w13    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw12d  w12    w13    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw13a  w13    w14    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw13b  w13    w14    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw13c  w13    w14    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw13d  w13    w14    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw14a  w14    w15    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw14b  w14    w15    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw14c  w14    w15    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw14d  w14    w15    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw15a  w15    w16    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw15b  w15    w16    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw15c  w15    w16    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw15d  w15    w16    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw16a  w16    w17    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw16b  w16    w17    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw16c  w16    w17    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw16d  w16    w17    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw17a  w17    w18    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw17b  w17    w18    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw17c  w17    w18    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw17d  w17    w18    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw18a  w18    w19    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw18b  w18    w19    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw18c  w18    w19    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw18d  w18    w19    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw19a  w19    w20    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw19b  w19    w20    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw19c  w19    w20    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw19d  w19    w20    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw20a  w20    w21    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw20b  w20    w21    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw20c  w20    w21    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw20d  w20    w21    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw21a  w21    w22    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw21b  w21    w22    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw21c  w21    w22    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw21d  w21    w22    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw22a  w22    w23    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw22b  w22    w23    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw22c  w22    w23    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw22d  w22    w23    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw23a  w23    w24    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw23b  w23    w24    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw23c  w23    w24    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw23d  w23    w24    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw24a  w24    w25    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw24b  w24    w25    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw24c  w24    w25    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw24d  w24    w25    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw25a  w25    w26    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw25b  w25    w26    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw25c  w25    w26    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw25d  w25    w26    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw26a  w26    w27    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw26b  w26    w27    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw26c  w26    w27    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw26d  w26    w27    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw27a  w27    w28    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw27b  w27    w28    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw27c  w27    w28    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw27d  w27    w28    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw28a  w28    w29    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw28b  w28    w29    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw28c  w28    w29    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw28d  w28    w29    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw29a  w29    w30    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw29b  w29    w30    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw29c  w29    w30    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw29d  w29    w30    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw30a  w30    w31    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw30b  w30    w31    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw30c  w30    w31    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw30d  w30    w31    vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw31a  w31    vrefp  vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw31b  w31    vrefp  vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw31c  w31    vrefp  vss sky130_fd_pr__res_high_po w=5.73 l=0.95
+xrw31d  w31    vrefp  vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 
 * Range string
 * The range comparators hold on a string of their own, because on the full
