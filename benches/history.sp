@@ -1,4 +1,4 @@
-whole converter, sample memory, ladder and range taps after full-scale history
+whole converter, sample memory, both core strings and range taps after full-scale history
 
 * ------------------------------------------------------------
 * history.sp  sample and reference memory of the converter
@@ -76,6 +76,8 @@ iaz    daz    0  3.33u
 .save v(xadc.lclk) v(xadc.rclk) v(rclka) v(vrefp) v(vrefn)
 + v(xadc.g2) v(xadc.g4) v(xadc.g6) v(xadc.g8) v(xadc.g10) v(xadc.g12) v(xadc.g14)
 + v(xadc.g19) v(xadc.g21) v(xadc.g23) v(xadc.g25) v(xadc.g27) v(xadc.g29) v(xadc.g31)
++ v(xadc.w9) v(xadc.w10) v(xadc.w11) v(xadc.w12) v(xadc.w13) v(xadc.w14) v(xadc.w15)
++ v(xadc.w17) v(xadc.w18) v(xadc.w19) v(xadc.w20) v(xadc.w21) v(xadc.w22) v(xadc.w23)
 + v(xadc.xc8.gp) v(xadc.xc8.gn) v(xadc.xc8.outp) v(xadc.xc8.outn)
 + v(xadc.xc8.azb) v(xadc.xc8.en) v(xadc.xc8.enb) v(vinp) v(vinn) v(vinpd) v(vinnd)
 + v(xadc.xrangep.gp) v(xadc.xrangep.gn) v(xadc.xrangen.gp) v(xadc.xrangen.gn)

@@ -17,8 +17,10 @@ let alone_a = vector(samples)
 let alone_b = vector(samples)
 let conv_a = vector(samples)
 let conv_b = vector(samples)
-let ladder = vector(samples)
+let ladder_full = vector(samples)
+let ladder_reduced = vector(samples)
 let g25g8 = vector(samples)
+let w20w12 = vector(samples)
 let gd8 = v(xadc.xc8.gp) - v(xadc.xc8.gn)
 let gdca = v(xadc.xrangep.gp) - v(xadc.xrangep.gn)
 let gdcb = v(xadc.xrangen.gp) - v(xadc.xrangen.gn)
@@ -31,28 +33,41 @@ while k < samples
   let after = edge + period/2
   let before = edge + period
 
-  * core latch edge: slice 8 gates and the full ladder pairs
+  * core latch edge: slice 8 gates and the tap pairs of both strings
   meas tran fire when v(xadc.lclk)=$&half rise=1 from=$&after to=$&before
   meas tran value find gd8 at=$&fire
   let core[k] = value
   meas tran nominal find span at=$&fire
-  let worst = 0
+  let worst_full = 0
+  let worst_reduced = 0
   let pair = 1
   while pair < 8
     let low_tap = 2*pair
     let high_tap = 33 - 2*pair
     meas tran low find v(xadc.g$&low_tap) at=$&fire
     meas tran high find v(xadc.g$&high_tap) at=$&fire
-    let error = abs((high - low) - nominal*(high_tap - low_tap)/32)
-    if error > worst
-      let worst = error
+    let error = (high - low) - nominal*(high_tap - low_tap)/32
+    if abs(error) > worst_full
+      let worst_full = abs(error)
     end
     if pair = 4
-      let g25g8[k] = (high - low) - nominal*17/32
+      let g25g8[k] = error
+    end
+    let low_tap = 8 + pair
+    let high_tap = 24 - pair
+    meas tran low find v(xadc.w$&low_tap) at=$&fire
+    meas tran high find v(xadc.w$&high_tap) at=$&fire
+    let error = (high - low) - nominal*(high_tap - low_tap)/32
+    if abs(error) > worst_reduced
+      let worst_reduced = abs(error)
+    end
+    if pair = 4
+      let w20w12[k] = error
     end
     let pair = pair + 1
   end
-  let ladder[k] = worst
+  let ladder_full[k] = worst_full
+  let ladder_reduced[k] = worst_reduced
 
   * range latch edges, in the converter and alone
   meas tran fire_c when v(xadc.rclk)=$&half rise=1 from=$&edge to=$&after
@@ -92,24 +107,43 @@ echo "memory_minus_mv = $&minus_mv"
 echo "memory_mv = $&memory_mv"
 
 * ------------------------------------------------------------
-* Full ladder at the core latch edge
+* Both core strings at the core latch edge
 * ------------------------------------------------------------
 
-* tap pair error of slices 4 and 12 in the first four samples, and the
-* worst full pair over the full-range samples
+* Pair error against the pin span, the full string over the full-range
+* samples and the reduced one over the reduced-range samples; the samples
+* at 375 mV can take either ladder and are left out. Slice 4's pairs are
+* printed for the first samples of each kind.
 let k = 0
 while k < 4
   let tap_mv = 1000*g25g8[k]
   echo "tap_error_mv_sample$&k = $&tap_mv"
   let k = k + 1
 end
-let worst = 0
+foreach k 0 10 12
+  let tap_mv = 1000*w20w12[$k]
+  echo "reduced_tap_error_mv_sample$k = $&tap_mv"
+end
+let worst_full = 0
 foreach k 1 2 3 5 6 7 8 14 15 16
-  if ladder[$k] > worst
-    let worst = ladder[$k]
+  if ladder_full[$k] > worst_full
+    let worst_full = ladder_full[$k]
   end
 end
-let ladder_mv = 1000*worst
+let worst_reduced = 0
+foreach k 0 10 12
+  if ladder_reduced[$k] > worst_reduced
+    let worst_reduced = ladder_reduced[$k]
+  end
+end
+let full_mv = 1000*worst_full
+let reduced_mv = 1000*worst_reduced
+let ladder_mv = full_mv
+if reduced_mv > ladder_mv
+  let ladder_mv = reduced_mv
+end
+echo "ladder_error_full_mv = $&full_mv"
+echo "ladder_error_reduced_mv = $&reduced_mv"
 echo "ladder_error_mv = $&ladder_mv"
 
 * ------------------------------------------------------------

@@ -20,6 +20,7 @@ CORE_GAIN = -0.8
 RANGE_GAIN_A = 0.9
 RANGE_GAIN_B = -0.7
 AZ_THRESHOLD = 0.4
+REDUCED_TAPS = [m for m in range(9, 24) if m != 16]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
@@ -60,11 +61,12 @@ def ramps(samples, start_ns, rising, duration_ns=0.18):
     return points
 
 
-def write_deck(folder, memory_mv=None, tap_mv=None, range_mv=None, enb_shift_ns=None,
-               kick_mv=0.0, lclk=True):
+def write_deck(folder, memory_mv=None, tap_mv=None, reduced_mv=None, range_mv=None, enb_shift_ns=None,
+               kick_mv=0.0, lclk=True, reduced_taps=REDUCED_TAPS):
     """A fake converter whose probed nets carry planted errors, then the bench's measurement."""
     memory_mv = memory_mv or {}
     tap_mv = tap_mv or {}
+    reduced_mv = reduced_mv or {}
     range_mv = range_mv or {}
     enb_shift_ns = enb_shift_ns or {}
     stored = [x + memory_mv.get(k, 0.0) for k, x in enumerate(SEQUENCE_MV)]
@@ -86,11 +88,12 @@ def write_deck(folder, memory_mv=None, tap_mv=None, range_mv=None, enb_shift_ns=
               "vkickn vinn vinnd 0"]
 
     # the converter's nets, each a source behind a port of another name
-    taps = " ".join(f"g{m}" for m in range(2, 32))
-    tap_ports = " ".join(f"cg{m}" for m in range(2, 32))
+    taps = " ".join([f"g{m}" for m in range(2, 32)] + [f"w{m}" for m in reduced_taps])
+    tap_ports = " ".join([f"cg{m}" for m in range(2, 32)] + [f"cw{m}" for m in reduced_taps])
     lines.append(f".subckt fake_adc clclk crclk {tap_ports} cgp cgn azb en enb rap ran rbp rbn")
     lines += ["vlclk lclk clclk 0", "vrclk rclk crclk 0"]
     lines += [f"vg{m} g{m} cg{m} 0" for m in range(2, 32)]
+    lines += [f"vw{m} w{m} cw{m} 0" for m in reduced_taps]
     lines.append("xc8 cgp cgn azb en enb fake_slice")
     lines.append("xrangep rap ran fake_range")
     lines.append("xrangen rbp rbn fake_range")
@@ -104,6 +107,8 @@ def write_deck(folder, memory_mv=None, tap_mv=None, range_mv=None, enb_shift_ns=
     lines.append(".ends fake_range")
     for m in range(2, 32):
         lines.append(f"vg{m} g{m} 0 {0.5 + 0.025 * m - tap_mv.get(m, 0.0) / 1000:.6f}")
+    for m in reduced_taps:
+        lines.append(f"vw{m} w{m} 0 {0.5 + 0.025 * m - reduced_mv.get(m, 0.0) / 1000:.6f}")
     lines.append(f"xadc lclk rclk {taps} cgp cgn azb en enb rap ran rbp rbn fake_adc")
     lines.append("xrnga agp agn fake_range")
     lines.append("xrngb bgp bgn fake_range")
@@ -165,7 +170,28 @@ def test_memory_worst_in_both_orders(tmp_path):
 def test_ladder_error_known_answer(tmp_path):
     figures, _ = run(write_deck(tmp_path, tap_mv={25: 2.0, 31: 3.0}))
     assert figures["tap_error_mv_sample1"] == pytest.approx(-2.0, abs=0.02)
+    assert figures["ladder_error_full_mv"] == pytest.approx(3.0, abs=0.02)
+    assert figures["ladder_error_reduced_mv"] == pytest.approx(0.0, abs=0.02)
     assert figures["ladder_error_mv"] == pytest.approx(3.0, abs=0.02)
+
+
+def test_reduced_string_known_answer_and_sign(tmp_path):
+    # W_20 read 4 mV low is slice 4's pair 4 mV short; W_12 4 mV low is
+    # the same pair 4 mV long
+    first, _ = run(write_deck(tmp_path, reduced_mv={20: 4.0}))
+    assert first["reduced_tap_error_mv_sample10"] == pytest.approx(-4.0, abs=0.02)
+    assert first["ladder_error_reduced_mv"] == pytest.approx(4.0, abs=0.02)
+    assert first["ladder_error_full_mv"] == pytest.approx(0.0, abs=0.02)
+    second, _ = run(write_deck(tmp_path, reduced_mv={12: 4.0}))
+    assert second["reduced_tap_error_mv_sample10"] == pytest.approx(4.0, abs=0.02)
+
+
+def test_ladder_error_worst_of_both_strings_in_both_orders(tmp_path):
+    first, _ = run(write_deck(tmp_path, tap_mv={8: 2.0}, reduced_mv={23: 5.0}))
+    assert first["ladder_error_mv"] == pytest.approx(5.0, abs=0.02)
+    second, _ = run(write_deck(tmp_path, tap_mv={8: 5.0}, reduced_mv={23: 2.0}))
+    assert second["ladder_error_mv"] == pytest.approx(5.0, abs=0.02)
+    assert second["ladder_error_reduced_mv"] == pytest.approx(2.0, abs=0.02)
 
 
 def test_range_shift_known_answer_in_both_orders(tmp_path):
@@ -209,3 +235,10 @@ def test_pin_kick_known_answer(tmp_path):
 def test_missing_latch_edge_fails(tmp_path):
     figures, output = run(write_deck(tmp_path, lclk=False))
     assert re.search(r"measure\s+fire\b.*failed|fire.*out of interval", output)
+
+
+def test_missing_reduced_tap_fails(tmp_path):
+    # a failed measure keeps its old value, so the figure printed after it is
+    # void; the failure in the log is what voids the run
+    _, output = run(write_deck(tmp_path, reduced_taps=[m for m in REDUCED_TAPS if m != 20]))
+    assert re.search(r"meas tran high find v\(xadc\.w20\).*failed", output)
