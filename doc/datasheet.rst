@@ -25,7 +25,7 @@ sky130_fd_sc_hd library). The blocks are connected as shown below.
                 |                          |                      |
       range_comparator x2          core_slice x15               ladder
       (trim_pos, trim_neg)         sampler, preamplifier      full 32 x 31.25 ohm
-                |                  with full/reduced select,  reduced 32 x 125 ohm
+                |                  with full/reduced select,  reduced 32 x 31.25 ohm
                 | above/below      StrongARM latch            range 32 x 125 ohm
                 v                          | therm[14:0]      vrefp, vrefn
       phase_generator -- az smp rhold rclk lclk tmo phf phr --> slices

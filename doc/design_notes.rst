@@ -655,3 +655,56 @@ the reduced ladder, its flag and its decision, which makes all four checks
 wrong. Whether the bench's half-supply reading or the phase generator's
 gate threshold should define a decision at the deadline was not settled in
 this session, and no fix was tried. The row stands in signoff/pending.
+
+
+30 The reduced string at the core latch edge
+============================================
+
+The nine bad staircase steps at ss that notes 23 and 24 and the pending list
+gave to the drawn slice's slow gates came from the reduced string. In every
+reduced-range sample at ss slice 4's pair W_20 - W_12 read 42 mV toward
+mid-scale at the core latch edge, against 1.2 mV on its full pair
+G_25 - G_8: the reduced string was still 32 single 125 ohm units (4 kohm),
+four times the impedance of the full string, and the plates' kick had not
+recovered 0.84 ns after the select. Reduced thresholds then sat more than
+37.5 mV toward mid-scale. The history bench had read the full string only,
+so it did not show this, and the statements in notes 23 and 24 that the
+slice's gates cause the staircase misses at ss are wrong for those steps;
+the gate residue there sets the sample memory, not the staircase.
+
+Fix: the reduced string is built like the full one, four 125 ohm units a
+segment, 1 kohm in all. The history bench now prints the worst tap pair
+error of each core string against the measured pin span. Design runs of
+2026-12-24 on the extracted slice in all fifteen places, at ss:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 4 kohm reduced string
+     - 1 kohm reduced string
+   * - staircase bad steps
+     - 9
+     - 0
+   * - error_reduced, error_full (LSB)
+     - 1.25, 1.25
+     - 0.75, 1.25
+   * - range-jump sequence bad samples
+     - 1
+     - 0
+   * - W_20 - W_12 at the core latch edge, reduced samples (mV)
+     - -42
+     - -9.2 to -9.4
+   * - worst pair error, full and reduced string (mV)
+     - not printed
+     - 9.1 and 10.8
+   * - power at ss (mW), pin span (V)
+     - not run
+     - 11.79, 0.784
+
+The 4 kohm figures are from the CI run of commit 8043a78 and the design
+review's probe; the 1 kohm figures from `signoff sim` of the staircase,
+sequence and history benches at ss. The reference pins now carry 1.59 mA at
+ss (1.2 mA before). Both strings are still about 9 to 11 mV short at the
+latch edge at ss, because the ladder window there is 0.84 ns; that belongs
+to the cycle and is left to its redesign.

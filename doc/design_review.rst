@@ -11,7 +11,9 @@ failing case, and the plan was changed before the first cut. The table gives
 each finding with the test or run that now covers it. A second reading of the
 plan raised cases C1 to C3, which were run against the first cut. A review of
 the landed first cut, by reading its netlists and simulating the whole
-converter at ss and tt, raised C4 to C6.
+converter at ss and tt, raised C4 to C6. A review of the drawn converter,
+with the extracted slice in all fifteen places, raised F4 to F9; F5 concerns
+the cycle and is taken up with it.
 
 .. list-table::
    :header-rows: 1
@@ -136,3 +138,54 @@ converter at ss and tt, raised C4 to C6.
        closes.
      - project row bottom_plate_gap, at least 0.1 ns at ss (0.19 ns),
        printed at every corner.
+   * - F4
+     - The reduced string was still 32 x 125 ohm (4 kohm) beside the 1 kohm
+       full string. In every reduced-range sample at ss slice 4's pair
+       W_20 - W_12 read 42 mV toward mid-scale at the core latch edge, which
+       moved reduced thresholds more than 37.5 mV and gave the nine bad
+       staircase steps, error_reduced 1.25 LSB and the range-jump miss at ss.
+       The history bench read the full string only.
+     - serious
+     - The reduced string is built like the full one, four 125 ohm units a
+       segment (1 kohm). The history bench prints the worst tap pair error
+       of both core strings against the measured pin span.
+     - function, error_reduced, range_jump at tt, ss and ff; the history
+       bench's ladder_error_full_mv and ladder_error_reduced_mv (printed).
+   * - F6
+     - The deadline bench took a range latch rail above half supply at the
+       deadline as a decision. At ff in mismatch sample 1 both rails were
+       within 40 mV of half supply, the phase generator gave the full ladder
+       consistently, and the bench counted four wrong selections.
+     - serious
+     - A decided latch has one rail above 80 % of the supply and the other
+       below 20 % at the deadline. Inside that band either ladder is
+       correct when ladder, flag and slice decision agree and the other
+       ladder never closed.
+     - project row deadline at every corner and sample; the planted
+       deadline fault.
+   * - F7
+     - With two register stages the encoder missed slow-corner slack at
+       400 MHz by 0.10 ns, because clock-to-Q, setup and uncertainty take
+       about 1.25 ns of each 2.5 ns stage at ss.
+     - serious
+     - A third register stage, one cycle more latency.
+     - slack_slow, slack_fast, flow_violations; logic bench, reset test and
+       the converter benches with the new latency.
+   * - F8
+     - The model took its ladder taps from an operating point and its memory
+       from a gate ratio, so it carried neither the strings' kick at the core
+       latch edge nor the input-bus memory. The agreement row read 0.5 LSB,
+       exactly its limit, at codes 9 to 11.
+     - serious
+     - The model bench takes the tap pairs at the core latch edge in each
+       range and the stored-sample memory from its own converter run.
+     - model_agreement at tt; the model's unit tests.
+   * - F9
+     - A clean-clone CI run took more than 60 minutes against the 30-minute
+       aim, set by the agreement staircases and the model bench's reruns for
+       the planted ladder fault.
+     - serious
+     - Each bench's CPU time measured again and the whole run brought to at
+       most 45 minutes, with no row, corner, sample or fault dropped.
+     - the CPU table in the verification record; the CI wall time.
+

@@ -14,7 +14,7 @@ vinp, vinn ──┬────────────────────
              │                          │                      │
    range_comparator ×2          core_slice ×15               ladder
    (trim_pos, trim_neg)         sampler, preamp with       full 32 × 31.25 Ω
-             │                  full/reduced select,     reduced 32 × 125 Ω
+             │                  full/reduced select,     reduced 32 × 31.25 Ω
              │ above/below      strongarm                  range 32 × 125 Ω
              ▼                          │ therm[14:0]      vrefp, vrefn
    phase_generator ── az smp rhold rclk lclk tmo phf phr ──► slices
