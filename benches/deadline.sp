@@ -24,6 +24,7 @@ xc12   vinp vinn g25 g8 w20 w12 phf phfb phr phrb az smp lclk tmo vbn q done vdd
 cq     q      0  10f
 
 .csparam half={vdd/2}
+.csparam supply={vdd}
 
 .save v(a_above) v(a_below) v(phf) v(phr) v(full) v(q) v(lclk) v(rclk) v(xphase.deadline)
 
@@ -51,54 +52,21 @@ let threshold = (low + high)/2
 alterparam vdiff = $&threshold
 reset
 tran 10p 9.2n
-
-* the checked clock: a range latch still undecided at the deadline, or
-* decided above, must give the full ladder 0.3 ns before the core latch
-* fires, no reduced ladder from the range latch clock on, the full flag and a
-* slice decision against the full tap (below 425 mV); a latch decided below
-* before the deadline must give the reduced ladder, its flag and decision
-let rise = 5.0n
-let next = rise + 3.95n
-meas tran fire when v(lclk)=$&half rise=1 from=$&rise
-let late = fire - 0.3n
-meas tran window when v(rclk)=$&half rise=1 from=$&rise
-meas tran deadline_at when v(xphase.deadline)=$&half rise=1 from=$&rise
-meas tran above_at find v(a_above) at=$&deadline_at
-meas tran below_at find v(a_below) at=$&deadline_at
-meas tran full_on find v(phf) at=$&late
-meas tran reduced_on find v(phr) at=$&late
-meas tran full_max max v(phf) from=$&window to=$&next
-meas tran reduced_max max v(phr) from=$&window to=$&next
-meas tran flag find v(full) at=$&next
-meas tran decision find v(q) at=$&next
-let wrong = 0
-if below_at > half
-  let chosen = reduced_on
-  let other = full_max
-  let flag_ok = flag lt half
-  let decision_ok = decision gt half
-else
-  let chosen = full_on
-  let other = reduced_max
-  let flag_ok = flag gt half
-  let decision_ok = decision lt half
-end
-if chosen < half
-  let wrong = wrong + 1
-end
-if other > half
-  let wrong = wrong + 1
-end
-if flag_ok < 0.5
-  let wrong = wrong + 1
-end
-if decision_ok < 0.5
-  let wrong = wrong + 1
-end
-let undecided = (above_at lt half) & (below_at lt half)
-echo "range_undecided_at_deadline = $&undecided"
 let threshold_mv = threshold*1000
 echo "threshold_mv = $&threshold_mv"
-echo "wrong_selections = $&wrong"
 .endc
+
+* ------------------------------------------------------------
+* Checked clock
+* ------------------------------------------------------------
+
+* On the threshold the range latch may still be resolving at the deadline.
+* It counts as decided below when a_below is above 80 % of the supply and
+* a_above below 20 %, decided above the other way round, and undecided
+* otherwise. Decided below must give the reduced ladder and decided above the
+* full one. Undecided may give either, provided that the flag and slice 12
+* agree with the ladder that closed and the other ladder never closes.
+.csparam clock_edge=5n
+.csparam next_edge=8.95n
+.include benches/deadline_measure.inc
 .end
