@@ -12,7 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE = ROOT / "benches" / "deadline_measure.inc"
 
-VDD = 1.8
+VDD = 1.89
 EDGE = 5.0
 NEXT = 8.95
 RCLK = 5.8
@@ -107,7 +107,8 @@ def judged(tmp_path, *args, **kwargs):
     return figures
 
 
-# rails of a latch decided below, decided above and still resolving
+# rails of a latch decided below, decided above and still resolving, the
+# last as at ff in mismatch sample 1 of the CI run of commit 8043a78
 BELOW = (0.05, 1.75)
 ABOVE = (1.75, 0.05)
 RESOLVING = (0.907, 0.960)
