@@ -11,7 +11,8 @@ vinnd  vinnd  0  {0.9-vdiff/2}
 rinp   vinpd  vinp  50
 rinn   vinnd  vinn  50
 
-* Clock, rising at 1, 5 and 9 ns, the second clock checked
+* Clock, rising at 1, 5 and 9 ns, the second clock checked, on the
+* threshold and then 30 mV inside it
 vclkd  clkd   0  pulse(0 {vdd} 0.95n 100p 100p 1.9n 4n)
 rclkin clkd   clk   50
 
@@ -30,7 +31,8 @@ cq     q      0  10f
 
 .control
 * threshold of the positive range comparator on the second clock, by
-* bisection, so that the checked clock has the same history as the search
+* bisection, so that the checked clock has the same history as the search;
+* the search stops once the range latch is read
 let low  = 0.30
 let high = 0.45
 let step = 0
@@ -38,7 +40,7 @@ while step < 24
   let middle = (low + high)/2
   alterparam vdiff = $&middle
   reset
-  tran 10p 9.2n
+  tran 10p 7n
   meas tran above find v(a_above) at=6.8n
   if above > half
     let high = middle
@@ -68,5 +70,22 @@ echo "threshold_mv = $&threshold_mv"
 * agree with the ladder that closed and the other ladder never closes.
 .csparam clock_edge=5n
 .csparam next_edge=8.95n
+.include benches/deadline_measure.inc
+
+* ------------------------------------------------------------
+* Decided clock
+* ------------------------------------------------------------
+
+* The same clock 30 mV inside the threshold, where the latch decides below
+* well before the deadline, so that a full ladder closed before the
+* deadline shows even at corners whose threshold runs stay undecided.
+.control
+let inside = threshold - 0.03
+let inside_mv = inside*1000
+echo "inside_mv = $&inside_mv"
+alterparam vdiff = $&inside
+reset
+tran 10p 9.2n
+.endc
 .include benches/deadline_measure.inc
 .end

@@ -272,9 +272,11 @@ def trim(header, netlist, corner_vdd, folder):
     report = {}
 
     # untrimmed thresholds
+    # A 6 mV ramp is enough here, because it only predicts the code, and the
+    # codes around the prediction are measured on a 2 mV ramp.
     codes = {"a": NO_TRIM, "b": NO_TRIM}
     untrimmed = dict(zip(COMPARATORS, search("untrimmed", [
-        [(c, codes, ramp(TARGET_MV, 57, 3)) for c in COMPARATORS],
+        [(c, codes, ramp(TARGET_MV, 60, 6)) for c in COMPARATORS],
         [(c, codes, ramp(TARGET_MV, 200, 8)) for c in COMPARATORS]],
         trim_header, netlist, TRIM_VDD, folder)))
     found = {c: {NO_TRIM: untrimmed[c]} for c in COMPARATORS}
@@ -312,7 +314,7 @@ def trim(header, netlist, corner_vdd, folder):
 
     # thresholds at the corner
     measured = dict(zip(COMPARATORS, search("corner", [
-        [(c, chosen, ramp(found[c][chosen[c]], 30, 2)) for c in COMPARATORS],
+        [(c, chosen, ramp(found[c][chosen[c]], 30, 3)) for c in COMPARATORS],
         [(c, chosen, ramp(found[c][chosen[c]], 120, 4)) for c in COMPARATORS]],
         header, netlist, corner_vdd, folder)))
 
