@@ -173,6 +173,19 @@ is nearest 375 mV. The offsets before and after trim are printed by the trim
 bench. Between 350 and 400 mV both ladders give the same code, so a threshold
 anywhere in the trim window 355 to 395 mV gives the same transfer.
 
+A sample within a few millivolts of a range threshold can leave its range
+latch still resolving when the deadline passes. The latch then counts as
+undecided (its rails not beyond 20 % of the supply from each end), and the
+phase generator may connect either ladder. The ladder used, range_full and
+the code always belong to the same conversion, and the two ladders are never
+connected to the core plates at the same time. Both ranges give code 23
+between 350 and 400 mV (code 8 between -400 and -350 mV), so an undecided
+range changes range_full but not the code while the trimmed threshold lies in
+its window. A system that uses range_full, for example to count large
+echoes, must allow either value for inputs near +-375 mV and should take
+amplitude decisions from the code. The width of the input band that leaves
+the latch undecided has not been measured.
+
 5 Input and reference
 =====================
 

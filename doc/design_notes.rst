@@ -708,3 +708,39 @@ sequence and history benches at ss. The reference pins now carry 1.59 mA at
 ss (1.2 mA before). Both strings are still about 9 to 11 mV short at the
 latch edge at ss, because the ladder window there is 0.84 ns; that belongs
 to the cycle and is left to its redesign.
+
+
+31 Deadline bench reads the range latch by a band
+=================================================
+
+The bench of note 29 read a range latch output above half supply as a
+decision, while the phase generator's gates may read a rail near half supply
+either way. The bench now classes the positive range latch at the deadline as
+decided below (a_below above 80 % of the supply and a_above below 20 %),
+decided above (the other way round) or undecided, and prints the class as
+latch_class (-1, 1 or 0). A decided latch must select its own ladder, with its
+flag and slice decision, as before. An undecided latch may select either
+ladder, provided that the full flag and slice 12's decision agree with the
+ladder closed 0.3 ns before the core latch fires and that the other ladder
+stays open from the range latch clock to the next sampling instant. The
+measurement is an include (benches/deadline_measure.inc) with tests on planted
+waveforms, among them the rails of the missed run.
+
+With the threshold clock alone, the planted deadline fault (full ladder
+requested before the deadline) was caught at tt and at ff in samples 1, 3 and
+4, but not at ss nor in ff sample 2: there the latch is still on its low rails
+at the deadline, so only the full ladder closes, which is the correct answer
+for an undecided latch. The bench therefore checks the same clock once more
+with the input 30 mV inside the threshold, where the latch decides below well
+before the deadline and must give the reduced ladder alone. At ss this second
+clock gave latch_class -1 and 0 wrong selections in all four samples, and
+with the fault 2 wrong selections in every sample (design runs of 2026-12-24,
+extracted slice). The bisection transients now stop at 7 ns, just after the
+range latch is read at 6.8 ns, instead of running to 9.2 ns.
+
+In design runs of commit c4fc20d the latch was undecided at the deadline in
+all twelve threshold runs (tt, ss, ff, four samples each) and every run gave
+the full ladder consistently, 0 wrong selections. At ff sample 1 the rails
+read 0.751 and 0.832 V at this commit, against 0.907 and 0.960 V in the CI
+run of commit 8043a78; the reduced string changed in between, and why the
+rails moved was not examined.
