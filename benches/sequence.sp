@@ -34,18 +34,18 @@ rinn   vinnd  vinn  50
 .csparam period={period}
 .csparam samples={samples}
 .save v(code4) v(code3) v(code2) v(code1) v(code0) v(range_full) v(vinpd) v(vinnd)
-.tran 10p {1n+(samples+4)*period}
+.tran 10p {1n+(samples+5)*period}
 
 .control
 set xtrtol=7
 run
 
-* sample k: taken at edge k + 1, out of the encoder after edge k + 4
+* sample k: taken at edge k + 1, out of the encoder after edge k + 5
 echo "sample input_mv code full" > sequence.rec
 let sample = 0
 while sample < samples
   let taken = 1n + (sample + 1)*period
-  let when = 1n + (sample + 4)*period + period/2
+  let when = 1n + (sample + 5)*period + period/2
   meas tran inp find v(vinpd) at=$&taken
   meas tran inn find v(vinnd) at=$&taken
   meas tran bit4 find v(code4) at=$&when

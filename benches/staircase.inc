@@ -6,7 +6,7 @@
 .param first=-0.7875
 .param stepsize=0.025
 .param tstart={1n+period/2}
-.param tstop={tstart+(steps+4)*period}
+.param tstop={tstart+(steps+5)*period}
 
 * Staircase input, a ramp less a sawtooth
 * Each step holds for a period less 0.1 ns and moves up in 0.1 ns, half
@@ -51,11 +51,11 @@ echo "vrefn_a = $&vrefn_in"
 echo "supply_v = $&supply"
 
 * code of step k, out of the encoder half a period after the edge at which
-* it appears: sampled at edge k + 1, registered at k + 2, out after k + 4
+* it appears: sampled at edge k + 1, registered at k + 2, out after k + 5
 echo "step input_mv code full" > staircase.rec
 let step = 0
 while step < steps
-  let when = 1n + (step + 4)*period + period/2
+  let when = 1n + (step + 5)*period + period/2
   meas tran bit4 find v(code4) at=$&when
   meas tran bit3 find v(code3) at=$&when
   meas tran bit2 find v(code2) at=$&when

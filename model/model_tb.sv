@@ -59,7 +59,7 @@ module model_tb;
         if (stimulus != "sine" && stimulus != "staircase")
             $fatal(1, "model_tb: unknown stimulus %s", stimulus);
         frequency = real'(cycles) / (real'(samples) * PERIOD_NS);
-        total = stimulus == "sine" ? settle + samples + 4 : steps + 5;
+        total = stimulus == "sine" ? settle + samples + 5 : steps + 6;
     end
 
     // ------------------------------------------------------------
@@ -116,7 +116,7 @@ module model_tb;
     // ------------------------------------------------------------
 
     // Codes are read half a period after each rising edge. The code read
-    // after edge k + 4 belongs to the sample taken at edge k + 1.
+    // after edge k + 5 belongs to the sample taken at edge k + 1.
     initial begin
         record = $fopen(output_path, "w");
         if (record == 0)
@@ -124,8 +124,8 @@ module model_tb;
         $fdisplay(record, "sample code full");
         #(FIRST_NS + 0.5 * PERIOD_NS);
         for (int edge_count = 0; edge_count < total; edge_count++) begin
-            if (edge_count >= 4 && (stimulus == "staircase" || edge_count >= settle + 4))
-                $fdisplay(record, "%0d %0d %0d", edge_count - 4, code, range_full);
+            if (edge_count >= 5 && (stimulus == "staircase" || edge_count >= settle + 5))
+                $fdisplay(record, "%0d %0d %0d", edge_count - 5, code, range_full);
             #(PERIOD_NS);
         end
         $fclose(record);

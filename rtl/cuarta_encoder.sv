@@ -11,27 +11,32 @@ module cuarta_encoder (
     output logic        range_full
 );
 
+    localparam int PARTS = 3;
+
     logic [14:0] therm_sampled;
     logic [14:0] therm_copy;
     logic        full_sampled;
-    logic [8:1]  lower_held;
-    logic [7:1]  upper_held;
-    logic [8:1]  lower_copy;
-    logic [7:1]  upper_copy;
+    logic [8:1]  lower_part_held [PARTS];
+    logic [7:1]  upper_part_held [PARTS];
     logic [3:0]  parity_quad;
     logic [3:0]  parity_held;
     logic        full_held;
+    logic [8:1]  lower;
+    logic [7:1]  upper;
+    logic        count_odd_held;
+    logic        full_delayed;
     logic [3:0]  count;
     logic [4:0]  merged;
 
     // Every merge result is 15 bits wide, and the bits above a vector's
     // length are constant zero, so Verilator is told not to report them.
+    // The count reads only the even levels, and synthesis drops the
+    // registers of the odd ones.
     /* verilator lint_off UNUSEDSIGNAL */
-    logic [15:1] lower;
-    logic [15:1] upper;
-    logic [15:1] level_below;
-    logic [15:1] level_above;
+    logic [15:1] lower_part [PARTS];
+    logic [15:1] upper_part [PARTS];
     logic [15:1] level;
+    logic [15:1] level_held;
     /* verilator lint_on UNUSEDSIGNAL */
 
     // Bit k of a sorted vector is set when at least k of its source bits
@@ -47,6 +52,24 @@ module cuarta_encoder (
             merge[k] = 1'b0;
             for (int i = 0; i <= k; i++)
                 merge[k] = merge[k] | (a[i] & b[k - i]);
+        end
+    endfunction
+
+    // Part of merge(left, right) for a right vector of right_bits bits. The
+    // terms of each level are taken in order of their left index from the
+    // first one that can be set, two to a part, so the OR of all parts is
+    // the merge when no level has more than 2 * PARTS terms.
+    function automatic logic [15:1] merge_part(input logic [15:1] left, input logic [15:1] right,
+                                               input int right_bits, input int part);
+        logic [15:0] a;
+        logic [15:0] b;
+        a = {left, 1'b1};
+        b = {right, 1'b1};
+        for (int k = 1; k <= 15; k++) begin
+            merge_part[k] = 1'b0;
+            for (int i = 0; i <= k; i++)
+                if (k - i <= right_bits && (i - (k > right_bits ? k - right_bits : 0)) / 2 == part)
+                    merge_part[k] = merge_part[k] | (a[i] & b[k - i]);
         end
     endfunction
 
@@ -78,7 +101,10 @@ module cuarta_encoder (
         .q     (therm_copy)
     );
 
-    // Sorted halves
+    // Quads and half terms
+    // The halves are registered as their merge terms, at most two in each
+    // part, and ORed in the next stage. The last gate of the half merges
+    // then sits in the level stage, which is shorter.
     always_comb begin
         logic [15:1] pair [7];
         logic [15:1] quad [4];
@@ -90,57 +116,73 @@ module cuarta_encoder (
         for (int q = 0; q < 3; q++)
             parity_quad[q] = ^therm_copy[4*q +: 4];
         parity_quad[3] = ^therm_copy[14:12];
-        lower = merge(quad[0], quad[1]);
-        upper = merge(quad[2], quad[3]);
+        for (int part = 0; part < PARTS; part++) begin
+            lower_part[part] = merge_part(quad[0], quad[1], 4, part);
+            upper_part[part] = merge_part(quad[2], quad[3], 3, part);
+        end
     end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            lower_held  <= '0;
-            upper_held  <= '0;
+            for (int part = 0; part < PARTS; part++) begin
+                lower_part_held[part] <= '0;
+                upper_part_held[part] <= '0;
+            end
             parity_held <= '0;
             full_held   <= 1'b0;
         end else begin
-            lower_held  <= lower[8:1];
-            upper_held  <= upper[7:1];
+            for (int part = 0; part < PARTS; part++) begin
+                lower_part_held[part] <= lower_part[part][8:1];
+                upper_part_held[part] <= upper_part[part][7:1];
+            end
             parity_held <= parity_quad;
             full_held   <= full_sampled;
         end
     end
 
-    // Second middle register
-    // The copy feeds levels 8 and above, which halves the load on each
-    // register as for the input bits.
-    cuarta_encoder_copy #(.WIDTH(15)) halves_second (
-        .clk   (clk),
-        .rst_n (rst_n),
-        .d     ({upper[7:1], lower[8:1]}),
-        .q     ({upper_copy, lower_copy})
-    );
+    // Levels
+    always_comb begin
+        lower = '0;
+        upper = '0;
+        for (int part = 0; part < PARTS; part++) begin
+            lower = lower | lower_part_held[part];
+            upper = upper | upper_part_held[part];
+        end
+        level = merge({7'b0, lower}, {8'b0, upper});
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            level_held     <= '0;
+            count_odd_held <= 1'b0;
+            full_delayed   <= 1'b0;
+        end else begin
+            level_held     <= level;
+            count_odd_held <= ^parity_held;
+            full_delayed   <= full_held;
+        end
+    end
 
     // Ones count
-    assign level_below = merge({7'b0, lower_held}, {8'b0, upper_held});
-    assign level_above = merge({7'b0, lower_copy}, {8'b0, upper_copy});
-    assign level       = {level_above[15:8], level_below[7:1]};
-
-    assign count[3] = level[8];
-    assign count[2] = (level[4] & ~level[8]) | level[12];
-    assign count[1] = (level[2] & ~level[4]) | (level[6] & ~level[8]) | (level[10] & ~level[12]) | level[14];
-    assign count[0] = ^parity_held;
+    assign count[3] = level_held[8];
+    assign count[2] = (level_held[4] & ~level_held[8]) | level_held[12];
+    assign count[1] = (level_held[2] & ~level_held[4]) | (level_held[6] & ~level_held[8])
+                    | (level_held[10] & ~level_held[12]) | level_held[14];
+    assign count[0] = count_odd_held;
 
     // Range merge
     // Adding 8 to a count below 16 only sets bit 3 and inverts it above.
-    assign merged = full_held ? {count, count[3]} : {count[3], ~count[3], count[2:0]};
+    assign merged = full_delayed ? {count, count[3]} : {count[3], ~count[3], count[2:0]};
 
     // Output registers
-    // A sample taken at edge n reaches code after edge n + 2.
+    // therm and full registered at edge n reach code after edge n + 3.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             code       <= '0;
             range_full <= 1'b0;
         end else begin
             code       <= merged;
-            range_full <= full_held;
+            range_full <= full_delayed;
         end
     end
 

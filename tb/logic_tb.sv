@@ -34,6 +34,7 @@ module encoder_scoreboard #(
 
     result_t stage_one;
     result_t stage_two;
+    result_t stage_three;
     result_t expected;
 
     // Reference code
@@ -56,13 +57,15 @@ module encoder_scoreboard #(
     // in reduced range, and its outputs, which read as code 0.
     always @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            stage_one <= reference('0, 1'b0);
-            stage_two <= reference('0, 1'b0);
-            expected  <= '0;
+            stage_one   <= reference('0, 1'b0);
+            stage_two   <= reference('0, 1'b0);
+            stage_three <= reference('0, 1'b0);
+            expected    <= '0;
         end else begin
-            stage_one <= reference(therm, full);
-            stage_two <= stage_one;
-            expected  <= stage_two;
+            stage_one   <= reference(therm, full);
+            stage_two   <= stage_one;
+            stage_three <= stage_two;
+            expected    <= stage_three;
             if (full)
                 full_samples++;
             else
@@ -103,7 +106,7 @@ module logic_tb #(
     localparam real PERIOD_NS        = 4.0;
     localparam int  INPUT_STEPS      = 32;
     localparam int  RESET_CYCLES     = 3;
-    localparam int  FLUSH_CYCLES     = 4;
+    localparam int  FLUSH_CYCLES     = 5;
     localparam int  RANDOM_SAMPLES   = 1024;
     localparam int  LIMIT_CYCLES     = 20000;
 

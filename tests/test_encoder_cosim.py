@@ -80,7 +80,7 @@ def test_codes_and_range(figures):
         assert figures[f"range_full_{m}"] == full, m
 
 
-def test_latency_two_cycles(figures):
+def test_latency_three_cycles(figures):
     previous = [CODE_AFTER_RESET] + [code for _, _, code in SAMPLES[:-1]]
     for m, (_, _, code) in enumerate(SAMPLES, start=1):
         assert figures[f"code_before_edge_{m}"] == previous[m - 1], m

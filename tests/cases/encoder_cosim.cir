@@ -27,9 +27,9 @@ abridge_out [d_range_full d_code4 d_code3 d_code2 d_code1 d_code0] [range_full c
 * ------------------------------------------------------------
 
 * Rising edges at 2 + 4m ns, and rst_n released at 3 ns, so edge 1 at 6 ns
-* takes the first sample. A second reset at 61 ns falls between edges.
+* takes the first sample. A second reset at 65 ns falls between edges.
 vclk   clk   0 pulse(0 {vdd} 2n 100p 100p 1.9n 4n)
-vrst_n rst_n 0 pwl(0 0 3n 0 3.1n {vdd} 61n {vdd} 61.1n 0)
+vrst_n rst_n 0 pwl(0 0 3n 0 3.1n {vdd} 65n {vdd} 65.1n 0)
 
 * ------------------------------------------------------------
 * Samples
@@ -72,12 +72,12 @@ vfull    full    0 pwl(0 0 4n 0 4.1n {vdd} 12n {vdd} 12.1n 0 16n 0 16.1n {vdd} 2
 
 * Each line printed is a name and a number. Sample m is read back from the
 * sources at its edge (4m + 2 ns), and its code and range half way between
-* edges m + 2 and m + 3 (4m + 12 ns). The code is read again 0.1 ns before
-* edge m + 2, 0.1 ns after it (inside the 0.2 ns output delay) and 0.4 ns
+* edges m + 3 and m + 4 (4m + 16 ns). The code is read again 0.1 ns before
+* edge m + 3, 0.15 ns after it (inside the 0.2 ns output delay) and 0.4 ns
 * after it, so a wrong latency or a missing delay shows in the values.
 .control
 set num_threads=1
-tran 10p 64n
+tran 10p 68n
 linearize v(clk) v(rst_n) v(full) v(therm14) v(therm13) v(therm12) v(therm11) v(therm10) v(therm9) v(therm8) v(therm7) v(therm6) v(therm5) v(therm4) v(therm3) v(therm2) v(therm1) v(therm0) v(range_full) v(code4) v(code3) v(code2) v(code1) v(code0)
 let half = 0.9
 let per_ns = 100
@@ -95,25 +95,25 @@ while m le 12
   echo "sample_therm_$&m = $&word"
   echo "sample_full_$&m = $&f"
 
-  let i = (4*m + 12)*per_ns
+  let i = (4*m + 16)*per_ns
   let d = 16*(v(code4)[i] gt half) + 8*(v(code3)[i] gt half) + 4*(v(code2)[i] gt half) + 2*(v(code1)[i] gt half) + (v(code0)[i] gt half)
   let r = v(range_full)[i] gt half
   echo "code_$&m = $&d"
   echo "range_full_$&m = $&r"
 
-  let i = (4*m + 9.9)*per_ns
+  let i = (4*m + 13.9)*per_ns
   let d = 16*(v(code4)[i] gt half) + 8*(v(code3)[i] gt half) + 4*(v(code2)[i] gt half) + 2*(v(code1)[i] gt half) + (v(code0)[i] gt half)
   echo "code_before_edge_$&m = $&d"
-  let i = (4*m + 10.15)*per_ns
+  let i = (4*m + 14.15)*per_ns
   let d = 16*(v(code4)[i] gt half) + 8*(v(code3)[i] gt half) + 4*(v(code2)[i] gt half) + 2*(v(code1)[i] gt half) + (v(code0)[i] gt half)
   echo "code_in_delay_$&m = $&d"
-  let i = (4*m + 10.4)*per_ns
+  let i = (4*m + 14.4)*per_ns
   let d = 16*(v(code4)[i] gt half) + 8*(v(code3)[i] gt half) + 4*(v(code2)[i] gt half) + 2*(v(code1)[i] gt half) + (v(code0)[i] gt half)
   echo "code_after_edge_$&m = $&d"
   let m = m + 1
 end
 
-let i = 61.6*per_ns
+let i = 65.6*per_ns
 let d = 16*(v(code4)[i] gt half) + 8*(v(code3)[i] gt half) + 4*(v(code2)[i] gt half) + 2*(v(code1)[i] gt half) + (v(code0)[i] gt half)
 let r = v(range_full)[i] gt half
 echo "code_in_reset = $&d"
