@@ -114,9 +114,11 @@ falling edge and resolve during the next track phase. Each slice starts to
 track the input when its own latch has decided, or at a timeout.
 
 The encoder registers therm and full at the rising edge after the sample,
-counts the ones at the next edge and registers the merged code at the edge
-after that. A sample taken at rising edge n is therefore available on code
-after edge n + 3, a latency of three clock cycles from the sampling instant.
+registers the merge terms of its two sorted halves at the next edge, the
+even levels of the merged vector at the edge after that, and the count with
+the range merge at the fourth edge. A sample taken at rising edge n is
+therefore available on code after edge n + 4, a latency of four clock
+cycles from the sampling instant.
 
 The timing figures in the table below come from the transistor benches with
 the extracted slice.

@@ -744,3 +744,33 @@ the full ladder consistently, 0 wrong selections. At ff sample 1 the rails
 read 0.751 and 0.832 V at this commit, against 0.907 and 0.960 V in the CI
 run of commit 8043a78; the reduced string changed in between, and why the
 rails moved was not examined.
+
+
+32 The encoder's third register stage
+=====================================
+
+Note 28 left the two-stage encoder 0.10 ns short of slow-corner slack at
+400 MHz, because clock-to-Q, setup and uncertainty take about 1.25 ns of each
+2.5 ns stage at ss. The plan gives the encoder a third register stage and one
+cycle more latency. The first stage still registers therm and full. The
+second registers each sorted half as its merge terms, at most two terms of
+each level in each of three parts, so the OR of the parts is the merge and
+its last gate moves into the next stage. The third ORs the parts, merges the
+two halves and registers the even levels of the merged vector with the
+stored parity of the count. The fourth reads the count from those levels and
+the parity and applies the range merge as wiring. The count stays exact for
+every pattern of bubbles, since each stage is an exact part of the ones
+count.
+
+A sample taken at rising edge n now reaches code after edge n + 4. The logic
+bench, the reset test, the cosimulation case, the staircase and sequence
+decks (codes read one period later, runs one period longer) and the model's
+testbench follow the new latency. The planted range-flag fault moves to the
+new last stage.
+
+Design run of commit 13033b1 (2026-12-24, `signoff sim` of the logic, reset
+and flow benches): logic bench 0 failures in 8210 checked outputs, 0 unknown
+outputs after reset, 0 routing and antenna violations, slow slack +0.1025 ns
+(ss_100C_1v60, maximum wiring, 5 % derate, 2.5 ns clock), fast hold slack
++0.0984 ns. With the range-flag fault applied to a copy, the logic bench gave
+1926 failures. The row slack_slow leaves signoff/pending.
