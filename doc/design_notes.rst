@@ -745,6 +745,12 @@ read 0.751 and 0.832 V at this commit, against 0.907 and 0.960 V in the CI
 run of commit 8043a78; the reduced string changed in between, and why the
 rails moved was not examined.
 
+With the 7 ns bisection deck and both clocks (design run of commit ddba0f0,
+2026-12-24, extracted slice, `signoff sim` of the deadline bench with the
+planted deadline fault applied to a copy), the row failed in all eight runs
+at tt and ff, with 1 wrong selection in each; at ff in sample 2 only the
+inside clock counted it. The ss runs of the fault are those above.
+
 
 32 The encoder's third register stage
 =====================================
