@@ -1,7 +1,7 @@
-whole converter, a few samples read at the plates and gates of slice 8
+whole converter, samples read at the taps and at the plates and gates of slice 8
 
 * ------------------------------------------------------------
-* model_converter.sp  aperture, tracking, gain and memory
+* model_converter.sp  latch-edge taps, tracking and memory
 * ------------------------------------------------------------
 
 .include ${header}
@@ -55,11 +55,11 @@ vsaz   saz    0  1.4
 xvtaz  daz    daz  saz  vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 iaz    daz    0  3.33u
 
-.save v(clk) v(xadc.lclk) v(xadc.xc8.azb) v(xadc.xc8.gp) v(xadc.xc8.gn) v(xadc.xc8.outp)
-+ v(xadc.xc8.outn) v(xadc.xc8.platep) v(xadc.xc8.platen) v(daz)
+* Clock, latch clock, range flag, slice 8 and every tap that a slice holds
+.save ${probes}
 
 .control
 tran ${tstep}p ${stop}n
-wrdata ${record} v(clk) v(xadc.lclk) v(xadc.xc8.azb) v(xadc.xc8.gp) v(xadc.xc8.gn) v(xadc.xc8.outp) v(xadc.xc8.outn) v(xadc.xc8.platep) v(xadc.xc8.platen) v(daz)
+wrdata ${record} ${probes}
 .endc
 .end

@@ -25,7 +25,7 @@ module cuarta_flash_model #(
     // Parameters from the block runs
     // ------------------------------------------------------------
 
-    real aperture_ns, tau_ns, gain, memory;
+    real aperture_ns, tau_ns, gain, memory, bus;
     real tap_full [1:15];
     real tap_reduced [1:15];
     real offset [1:15];
@@ -33,17 +33,22 @@ module cuarta_flash_model #(
     real range_delay_ns, range_tau_ns, range_deadline_ns;
     real noise_sigma;
 
+    localparam int COUNT = 56;
+
     string path;
     int    seed;
-    int    loaded;
+    bit    loaded [string];
 
     task automatic set_parameter(input string name, input real value);
-        loaded++;
+        if (loaded.exists(name))
+            $fatal(1, "model: parameter %s given twice in %s", name, path);
+        loaded[name] = 1'b1;
         case (name)
             "aperture_ns":       aperture_ns       = value;
             "tau_ns":            tau_ns            = value;
             "gain":              gain              = value;
             "memory":            memory            = value;
+            "bus":               bus               = value;
             "range_positive":    range_positive    = value;
             "range_negative":    range_negative    = value;
             "range_delay_ns":    range_delay_ns    = value;
@@ -65,7 +70,7 @@ module cuarta_flash_model #(
     // build serves every corner and sample.
     initial begin
         int    file;
-        string line, name;
+        string line, name, rest;
         real   value;
 
         path = PARAMETERS;
@@ -76,17 +81,19 @@ module cuarta_flash_model #(
         file = $fopen(path, "r");
         if (file == 0)
             $fatal(1, "model: cannot open %s", path);
-        loaded = 0;
         while ($fgets(line, file) > 0) begin
             if (line.len() < 2 || line[0] == "#" || line[0] == "\n")
                 continue;
-            if ($sscanf(line, "%s %f", name, value) != 2)
+            // %f alone reads 0.5x as 0.5, so anything after the value fails.
+            rest = "";
+            void'($sscanf(line, "%s %f %s", name, value, rest));
+            if ($sscanf(line, "%s %f", name, value) != 2 || rest != "")
                 $fatal(1, "model: unreadable line in %s: %s", path, line);
             set_parameter(name, value);
         end
         $fclose(file);
-        if (loaded != 55)
-            $fatal(1, "model: %0d parameters in %s, expected 55", loaded, path);
+        if (loaded.num() != COUNT)
+            $fatal(1, "model: %0d parameters in %s, expected %0d", loaded.num(), path, COUNT);
         if (tau_ns <= 0.0 || range_tau_ns <= 0.0)
             $fatal(1, "model: time constants must be positive in %s", path);
     end
@@ -123,6 +130,7 @@ module cuarta_flash_model #(
     // Sampling, range decision and core decisions
     // ------------------------------------------------------------
 
+    real sampled = 0.0;
     real held = 0.0;
 
     function automatic real range_delay(input real overdrive);
@@ -133,25 +141,31 @@ module cuarta_flash_model #(
         return range_delay_ns + range_tau_ns * $ln(REFERENCE / magnitude);
     endfunction
 
+    // The core plates store the sample with a part of the previous one, and
+    // at the latch edge the input bus, already on the next sample, pulls
+    // them by a part of its own level. Each slice compares with its tap pair
+    // as it stands at the latch edge on the selected ladder, plus its offset.
     always @(posedge clk) begin
-        real previous, above, below, threshold;
+        real previous, above, below, latched, threshold;
         logic select_full, late;
 
         #(aperture_ns);
-        previous = held;
-        held     = gain * tracked + memory * (previous - tracked);
+        previous = sampled;
+        sampled  = tracked;
+        held     = gain * sampled + memory * (previous - sampled);
 
-        // Range comparators, one above and one below
-        above = held + gaussian(noise_sigma) - range_positive;
-        below = -range_negative - (held + gaussian(noise_sigma));
+        // Range comparators, one above and one below, on plates of their own
+        above = gain * sampled + gaussian(noise_sigma) - range_positive;
+        below = -range_negative - (gain * sampled + gaussian(noise_sigma));
         late  = range_delay(above) > range_deadline_ns || range_delay(below) > range_deadline_ns;
         select_full = above > 0.0 || below > 0.0 || late;
 
         // Core latches fire when clk falls
         @(negedge clk);
+        latched = held + bus * vin;
         for (int k = 1; k <= 15; k++) begin
             threshold    = (select_full ? tap_full[k] : tap_reduced[k]) + offset[k];
-            therm[k - 1] = held + gaussian(noise_sigma) > threshold;
+            therm[k - 1] = latched + gaussian(noise_sigma) > threshold;
         end
         full = select_full;
     end

@@ -51,6 +51,14 @@ def test_worst_threshold_is_found_in_both_orders():
     assert agreement.transition_error_lsb(mirrored, steps()) == pytest.approx(0.5)
 
 
+def test_differences_name_the_code_and_sign():
+    found = agreement.transition_differences(steps(-25.0, at=18), steps())
+    assert found[18] == pytest.approx(-0.5)
+    assert [c for c, d in found.items() if d != 0] == [18]
+    found = agreement.transition_differences(steps(), steps(12.5, at=9))
+    assert found[9] == pytest.approx(-0.25)
+
+
 def test_direction_of_the_shift_does_not_hide_it():
     assert agreement.transition_error_lsb(steps(-25.0, at=18), steps()) == pytest.approx(0.5)
 

@@ -18,7 +18,7 @@ VDD = 1.8
 
 def parameters():
     values = {name: 0.0 for name in mp.PARAMETERS}
-    values.update({"aperture_ns": 0.31, "tau_ns": 0.12, "gain": 0.97, "memory": 0.02,
+    values.update({"aperture_ns": 0.31, "tau_ns": 0.12, "gain": 0.97, "memory": 0.02, "bus": -0.004,
                    "offset_3": 0.0042, "tap_full_1": -0.7125, "range_delay_ns": 0.15})
     return values
 
@@ -64,10 +64,11 @@ def test_missing_parameter_file(tmp_path):
 
 def test_printed_units():
     lines = mp.printed(parameters())
-    assert "model.offset_3_mv = 4.2" in lines
-    assert "model.tap_full_1_mv = -712.5" in lines
-    assert "model.aperture_ns = 0.31" in lines
-    assert "model.gain = 0.97" in lines
+    assert "offset_3_mv = 4.2" in lines
+    assert "tap_full_1_mv = -712.5" in lines
+    assert "aperture_ns = 0.31" in lines
+    assert "gain = 0.97" in lines
+    assert "bus = -0.004" in lines
     assert len(lines) == len(mp.PARAMETERS)
 
 
@@ -175,7 +176,7 @@ def test_offsets_known(tmp_path):
 
 def test_offset_at_the_window_edge(tmp_path):
     values = {k: 0.0 for k in mp.SLICES}
-    values[4] = 0.0639375
+    values[4] = -0.0318
     with pytest.raises(MeasureError):
         mp.read_offsets(offset_file(tmp_path / "o.rec", values))
 
@@ -267,22 +268,56 @@ def test_trim_sources_bits():
 # Converter waveforms
 # ------------------------------------------------------------
 
-def held_samples(samples, memory):
-    held = [samples[0]]
-    for x in samples[1:]:
-        held.append(x + memory * (held[-1] - x))
-    return held
+def tap_volts(node):
+    return 0.5 + 0.025 * int(node[1:])
 
 
-def converter_waves(tau_ns=0.1, memory=0.02, gain=0.97, aperture_ns=0.35, gate_gain=0.8,
-                    swap_plates=False, swap_gates=False, invert_clock=False):
-    """Slice 8 traces with a known aperture, tracking tau, plate gain and gate memory."""
-    samples = mp.SAMPLES_V
-    held = held_samples(samples, memory)
+def stored_samples(samples, gain, memory, pull):
+    """Input each sample leaves on the floating gates, in input volts."""
+    previous, upcoming = mp.neighbours(samples)
+    return [gain * x + memory * (p - x) + pull * u for x, p, u in zip(samples, previous, upcoming)]
+
+
+def sag(k):
+    return 0.9 + 0.1 * (k % 3)
+
+
+def sags(full):
+    return [sag(k) for k, on in enumerate(mp.ranges(mp.SAMPLES_V)) if on == full and k > 0]
+
+
+def mean_sag(full):
+    return sum(sags(full)) / len(sags(full))
+
+
+def sag_spread(full):
+    return max(sags(full)) - min(sags(full))
+
+
+def converter_waves(tau_ns=0.1, stored_gain=0.999, plate_gain=1.012, memory=0.02, pull=0.0, plate_next=-0.004,
+                    plate_settle=0.002, ratio=0.56, aperture_ns=0.35, kick_full=0.04, kick_reduced=0.02,
+                    samples=mp.SAMPLES_V, ladder_of=None, swap_plates=False, swap_gates=False, invert_clock=False):
+    """Converter traces by name with known answers.
+
+    Slice 8's plate tracks plate_gain times the input with tau_ns and holds
+    it from the auto-zero opening (aperture_ns after the edge) until 0.3 ns
+    later, and then sits at its zero tap pair but for plate_settle times the
+    input and plate_next times the next input. Its gates follow the plates
+    by ratio, which differs by 2 % between the signs, from a stored sample
+    of stored_gain times the input, memory times previous minus present and
+    pull times the next input. Taps sag toward mid-scale by a known fraction
+    of their offset from it while their ladder holds the plates; the
+    fraction steps by 10 % of its value from sample to sample (sag())."""
+    taps = mp.slice_taps()
+    nodes = sorted({node for pair in taps.values() for node in pair})
+    stored = stored_samples(samples, stored_gain, memory, pull)
+    _, upcoming = mp.neighbours(samples)
+    full = ladder_of or mp.ranges(samples)
     edges = [mp.edge_ns(k) for k in range(len(samples))]
     stop = edges[-1] + 3.6
     times_ns = [k * 0.005 for k in range(int(stop / 0.005) + 1)]
-    traces = [[] for _ in range(10)]
+    names = list(mp.probes(taps))
+    traces = {name: [] for name in names}
     for t in times_ns:
         phase = (t - 1.0) % 4.0
         clock = VDD if 0.05 <= phase < 2.05 else 0.0
@@ -301,61 +336,160 @@ def converter_waves(tau_ns=0.1, memory=0.02, gain=0.97, aperture_ns=0.35, gate_g
         azb = min(max((t - off + 0.1) / 0.2 * VDD, 0.0), VDD) if t < edge + 3.0 else 0.0
         if k == 0 and t < edge - 0.5:
             azb = 0.0
-        gate = 0.0
         if off + 0.3 <= t < edge + 3.0:
-            gate = gate_gain * held[k]
-        if off + 0.3 <= t < edge + 3.0:
-            plate = 0.0
+            plate = plate_settle * samples[k] + plate_next * upcoming[k]
         elif k == 0:
-            plate = gain * samples[0]
+            plate = plate_gain * samples[0]
         else:
             start = edges[k - 1] + 3.0
-            plate = gain * held[k] * (1 - math.exp(-(t - start) / tau_ns))
+            plate = plate_gain * samples[k] * (1 - math.exp(-(t - start) / tau_ns))
+        gain = ratio * (1.01 if samples[k] > 0 else 0.99)
+        gate = gain * (stored[k] - plate) if off + 0.05 <= t < edge + 3.0 else 0.0
         plate_p, plate_n = 0.9 + plate / 2, 0.9 - plate / 2
         gp, gn = 1.3 - gate / 2, 1.3 + gate / 2
         if swap_plates:
             plate_p, plate_n = plate_n, plate_p
         if swap_gates:
             gp, gn = gn, gp
-        for index, value in enumerate((clock, latch, azb, gp, gn, 1.3, 1.3, plate_p, plate_n, 1.0)):
-            traces[index].append(value)
+        flag = full[k] if t >= edge + 1.5 else (full[k - 1] if k > 0 else False)
+        values = {"clk": clock, "lclk": latch, "full": VDD if flag else 0.0, "daz": 1.0, "azb": azb,
+                  "gp": gp, "gn": gn, "outp": 1.3, "outn": 1.3, "platep": plate_p, "platen": plate_n}
+        for node in nodes:
+            loaded = edge + 1.5 <= t < edge + 3.0 and (node[0] == "g") == full[k]
+            fraction = sag(k) * (kick_full if node[0] == "g" else kick_reduced) if loaded else 0.0
+            values[node] = tap_volts(node) - fraction * (tap_volts(node) - 0.9)
+        for name in names:
+            traces[name].append(values[name])
     return [t * 1e-9 for t in times_ns], traces
 
 
+def figures(**changes):
+    times, traces = converter_waves(**changes)
+    return mp.converter_figures(times, traces, VDD, mp.slice_taps(), changes.get("samples", mp.SAMPLES_V))
+
+
 def test_converter_known_answers():
-    times, traces = converter_waves()
-    figures = mp.converter_figures(times, traces, VDD)
-    assert figures["aperture_ns"] == pytest.approx(0.35, abs=0.005)
-    assert figures["tau_ns"] == pytest.approx(0.1, rel=0.03)
-    assert figures["gain"] == pytest.approx(0.97, abs=0.005)
-    assert figures["memory"] == pytest.approx(0.02, abs=5e-4)
+    values, extras = figures()
+    assert values["aperture_ns"] == pytest.approx(0.35, abs=0.005)
+    assert values["tau_ns"] == pytest.approx(0.1, rel=0.03)
+    assert values["gain"] == pytest.approx(0.999, abs=2e-4)
+    assert values["memory"] == pytest.approx(0.02, abs=2e-4)
+    assert values["bus"] == pytest.approx(0.004, abs=2e-4)
+    assert extras["latch_ns"] == pytest.approx(2.5, abs=0.01)
+    assert extras["gate_ratio"] == pytest.approx(0.56, abs=0.006)
+    assert extras["stored_fit_residual_mv"] == pytest.approx(0.0, abs=0.1)
 
 
-def test_converter_tau_and_memory_scale():
-    times, traces = converter_waves(tau_ns=0.2, memory=0.04, aperture_ns=0.5)
-    figures = mp.converter_figures(times, traces, VDD)
-    assert figures["tau_ns"] == pytest.approx(0.2, rel=0.03)
-    assert figures["memory"] == pytest.approx(0.04, abs=5e-4)
-    assert figures["aperture_ns"] == pytest.approx(0.5, abs=0.005)
+def test_latch_edge_pairs_known():
+    values, extras = figures()
+    full, reduced = 0.04 * mean_sag(True), 0.02 * mean_sag(False)
+    for k, (fp, fn, rp, rn) in mp.slice_taps().items():
+        assert values[f"tap_full_{k}"] == pytest.approx((1 - full) * (tap_volts(fp) - tap_volts(fn)), abs=1e-5)
+        assert values[f"tap_reduced_{k}"] == pytest.approx((1 - reduced) * (tap_volts(rp) - tap_volts(rn)), abs=1e-5)
+    # slice 1 on G_2 and G_31 spans 725 mV, on W_9 and W_23 350 mV
+    assert extras["kick_full_mv"] == pytest.approx(full * 725, abs=0.01)
+    assert extras["kick_reduced_mv"] == pytest.approx(reduced * 350, abs=0.01)
+    assert sag_spread(True) > 0 and sag_spread(False) > 0
+    assert extras["pair_spread_full_mv"] == pytest.approx(sag_spread(True) * 0.04 * 725, abs=0.01)
+    assert extras["pair_spread_reduced_mv"] == pytest.approx(sag_spread(False) * 0.02 * 350, abs=0.01)
 
 
-def test_memory_sign():
-    times, traces = converter_waves(memory=-0.03)
-    assert mp.converter_figures(times, traces, VDD)["memory"] == pytest.approx(-0.03, abs=5e-4)
+def test_kicks_of_the_two_ladders_not_swapped():
+    values, extras = figures(kick_full=0.01, kick_reduced=0.05)
+    full, reduced = 0.01 * mean_sag(True), 0.05 * mean_sag(False)
+    assert values["tap_full_15"] == pytest.approx((1 - full) * 0.725, abs=1e-5)
+    assert values["tap_reduced_15"] == pytest.approx((1 - reduced) * 0.35, abs=1e-5)
+    assert extras["kick_full_mv"] == pytest.approx(full * 725, abs=0.01)
+    assert extras["kick_reduced_mv"] == pytest.approx(reduced * 350, abs=0.01)
+
+
+def test_memory_told_from_the_next_input():
+    values, _ = figures(memory=-0.03, pull=0.01, plate_next=0.0)
+    assert values["memory"] == pytest.approx(-0.03, abs=2e-4)
+    assert values["bus"] == pytest.approx(0.01, abs=2e-4)
+    values, _ = figures(memory=0.0, pull=0.0, plate_next=0.0, plate_settle=0.0)
+    assert values["memory"] == pytest.approx(0.0, abs=2e-4)
+    assert values["bus"] == pytest.approx(0.0, abs=2e-4)
+    assert values["gain"] == pytest.approx(0.999, abs=2e-4)
+
+
+def test_gain_from_the_gates_not_the_plates():
+    values, _ = figures(stored_gain=0.98, plate_gain=1.0)
+    assert values["gain"] == pytest.approx(0.98, abs=2e-4)
+    values, _ = figures(stored_gain=1.0, plate_gain=0.98, ratio=0.4)
+    assert values["gain"] == pytest.approx(1.0, abs=2e-4)
+
+
+def test_bus_pull_through_the_plate_has_its_sign():
+    values, _ = figures(pull=0.0, plate_next=0.006)
+    assert values["bus"] == pytest.approx(-0.006, abs=2e-4)
+
+
+def test_converter_tau_and_aperture_scale():
+    values, _ = figures(tau_ns=0.2, aperture_ns=0.5)
+    assert values["tau_ns"] == pytest.approx(0.2, rel=0.03)
+    assert values["aperture_ns"] == pytest.approx(0.5, abs=0.005)
 
 
 @pytest.mark.parametrize("swap", ["swap_plates", "swap_gates", "invert_clock"])
 def test_converter_swaps_caught(swap):
-    times, traces = converter_waves(**{swap: True})
     with pytest.raises(MeasureError):
-        mp.converter_figures(times, traces, VDD)
+        figures(**{swap: True})
+
+
+def test_sample_on_the_other_ladder_caught():
+    chosen = mp.ranges(mp.SAMPLES_V)
+    chosen[3] = not chosen[3]
+    with pytest.raises(MeasureError, match="sample 3"):
+        figures(ladder_of=chosen)
 
 
 def test_converter_too_few_edges():
     times, traces = converter_waves()
     cut = next(i for i, t in enumerate(times) if t > 14e-9)
     with pytest.raises(MeasureError):
-        mp.converter_figures(times[:cut], [trace[:cut] for trace in traces], VDD)
+        mp.converter_figures(times[:cut], {name: trace[:cut] for name, trace in traces.items()}, VDD,
+                             mp.slice_taps())
+
+
+def test_converter_lacking_a_tap():
+    times, traces = converter_waves()
+    del traces["w17"]
+    with pytest.raises((MeasureError, KeyError)):
+        mp.converter_figures(times, traces, VDD, mp.slice_taps())
+
+
+@pytest.mark.parametrize("samples", [(0.0, 0.375, 0.725), (0.1, 0.2, 0.3), (0.5, -0.6, 0.7)])
+def test_samples_must_visit_both_ranges_clear_of_the_threshold(samples):
+    with pytest.raises(MeasureError):
+        mp.ranges(samples)
+
+
+def test_fit_known_and_needing_separable_samples():
+    x = [0.1, -0.3, 0.5, 0.2, -0.6]
+    (a, b), rms = mp.fit([[1.0] * 5, x], [0.002 + 0.97 * v for v in x])
+    assert (a, b, rms) == pytest.approx((0.002, 0.97, 0.0), abs=1e-9)
+    previous, upcoming = mp.neighbours([0.1] * 6)
+    with pytest.raises(MeasureError):
+        mp.fit([[1.0] * 6, [0.1] * 6, [p - 0.1 for p in previous], upcoming], [0.08] * 6)
+
+
+def test_neighbours_of_the_ends():
+    assert mp.neighbours([1, 2, 3]) == ([1, 1, 2], [2, 3, 3])
+
+
+def test_stored_sample_needs_two_swings():
+    times = [k * 1e-11 for k in range(400)]
+    plate = [0.01] * 400
+    with pytest.raises(MeasureError):
+        mp.stored_samples(times, plate, [0.0] * 400, [1e-9, 2e-9], [2e-9, 3e-9])
+
+
+def test_probes_name_every_tap():
+    names = mp.probes(mp.slice_taps())
+    assert names["g31"] == "v(xadc.g31)" and names["w9"] == "v(xadc.w9)"
+    assert len([n for n in names if n[0] in "gw" and n[1:].isdigit()]) == 30
+    assert names["gp"] == "v(xadc.xc8.gp)"
 
 
 def test_input_levels():

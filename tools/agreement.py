@@ -76,8 +76,8 @@ def transitions(steps):
     return found
 
 
-def transition_error_lsb(model_record, transistor_record):
-    """Largest difference of code transitions between two sets of steps, in LSB."""
+def transition_differences(model_record, transistor_record):
+    """Model minus transistor input of each code transition, in LSB."""
     model_at = transitions(model_record)
     transistor_at = transitions(transistor_record)
     if set(model_at) != set(transistor_at):
@@ -85,7 +85,12 @@ def transition_error_lsb(model_record, transistor_record):
         raise AgreementError(f"codes reached by one side only: {missing}")
     if not model_at:
         raise AgreementError("no code transition in the records")
-    return max(abs(model_at[c] - transistor_at[c]) for c in model_at) / LSB_MV
+    return {c: (model_at[c] - transistor_at[c]) / LSB_MV for c in sorted(model_at)}
+
+
+def transition_error_lsb(model_record, transistor_record):
+    """Largest difference of code transitions between two sets of steps, in LSB."""
+    return max(abs(d) for d in transition_differences(model_record, transistor_record).values())
 
 
 # ------------------------------------------------------------
@@ -162,9 +167,13 @@ def main():
     try:
         runs = [start(header, netlist, first_mv, folder) for first_mv in STARTS_MV]
         parameters = model_parameters.extract(folder)
-        path = folder / "model.params"
-        model_parameters.write_parameters(path, parameters)
+        model_parameters.write_parameters(folder / "model.params", parameters)
         binary = model.build(folder)
+
+        # ngspice's devices are silent in transient, so the model runs its
+        # staircases without comparator noise too.
+        path = folder / "model_quiet.params"
+        model_parameters.write_parameters(path, dict(parameters, noise_sigma=0.0))
 
         transistor, predicted = [], []
         for first_mv, run in zip(STARTS_MV, runs):
@@ -173,7 +182,7 @@ def main():
                                "+stimulus=staircase", f"+first={first_mv / 1000:.6f}",
                                f"+stepsize={STEP_MV / 1000:.6f}", f"+steps={STEPS}")
             predicted += model_steps(record, first_mv)
-        value = transition_error_lsb(predicted, transistor)
+        differences = transition_differences(predicted, transistor)
     except (AgreementError, model.ModelError, model_parameters.MeasureError) as error:
         print(f"agreement: {error}", file=sys.stderr)
         return 1
@@ -182,7 +191,10 @@ def main():
             if process.poll() is None:
                 process.kill()
                 process.wait()
-    print(f"transition_error_lsb = {value:.3f}")
+    worst = max(differences, key=lambda c: abs(differences[c]))
+    print(f"transitions_differing = {sum(1 for d in differences.values() if d != 0)}")
+    print(f"worst_code = {worst}")
+    print(f"transition_error_lsb = {abs(differences[worst]):.3f}")
     return 0
 
 

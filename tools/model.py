@@ -68,8 +68,9 @@ def main():
         return 2
     import model_parameters
 
+    report = {}
     try:
-        parameters = model_parameters.extract(folder)
+        parameters = model_parameters.extract(folder, report=report)
         path = folder / "model.params"
         model_parameters.write_parameters(path, parameters)
         binary = build(folder)
@@ -82,6 +83,8 @@ def main():
     except (ModelError, sndr.RecordError, model_parameters.MeasureError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
+    for line in model_parameters.printed(parameters) + model_parameters.report_lines(report):
+        print(line)
     print(f"sndr_db = {value:.3f}")
     return 0
 

@@ -11,6 +11,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import trim  # noqa: E402
@@ -23,17 +25,19 @@ CONVERTER = ROOT / "ip" / "cuarta_flash.spice"
 SLICES = range(1, 16)
 BOLTZMANN = 1.380649e-23
 
-# Offset search
-OFFSET_WINDOW_MV = 64.0
-OFFSET_STEPS = 10
+# Offset search, 0.25 mV resolution
+# The window is about 8 sigma of the untrimmed offset; a slice found at its
+# edge stops the bench rather than giving a clipped offset.
+OFFSET_WINDOW_MV = 32.0
+OFFSET_STEPS = 8
 OFFSET_STOP_NS = 4.0
 OFFSET_STEP_PS = 50
 
 # Range comparators
 RANGE_WINDOW_MV = (300.0, 450.0)
 RANGE_CORNER_WINDOW_MV = 20.0
-RANGE_STEPS = 11
-UNTRIMMED_STEPS = 9
+RANGE_STEPS = 8
+UNTRIMMED_STEPS = 6
 RANGE_BISECT_STEP_PS = 20
 RANGE_STEP_PS = 10
 RANGE_STOP_NS = 4.5
@@ -43,22 +47,34 @@ CODE_HALF_MV = 10.0
 CODE_STEP_MV = 2.5
 
 # Converter transient
+# Samples 1 and 2 make the full-scale step that the tracking time constant is
+# read from. The others alternate range and level so that the fit can tell the
+# previous sample's memory from the pull of the next one on the input bus.
 PERIOD_NS = 4.0
 FIRST_EDGE_NS = 1.0
 CHANGE_NS = 1.0
 EDGE_NS = 0.1
 COMMON_V = 0.9
-SAMPLES_V = (0.0, -0.7875, 0.725, 0.725, 0.725)
+SAMPLES_V = (0.0, -0.7875, 0.725, 0.25, 0.725, -0.25, -0.7875, -0.25)
+RANGE_EDGE_V = 0.375
+RANGE_CLEAR_V = 0.1
 CONVERTER_STEP_PS = 10
+FLOATING_S = 100e-12
 AZ_SOURCE_V = 1.4
 TRACK_LEVELS = (0.5, 0.2)
+PROBES = {
+    "clk": "v(clk)", "lclk": "v(xadc.lclk)", "full": "v(full)", "daz": "v(daz)",
+    "azb": "v(xadc.xc8.azb)", "gp": "v(xadc.xc8.gp)", "gn": "v(xadc.xc8.gn)",
+    "outp": "v(xadc.xc8.outp)", "outn": "v(xadc.xc8.outn)",
+    "platep": "v(xadc.xc8.platep)", "platen": "v(xadc.xc8.platen)",
+}
 
 # Noise band
 NOISE_START_HZ = 10e6
 NOISE_STOP_HZ = 100e9
 
 PARAMETERS = (
-    ["aperture_ns", "tau_ns", "gain", "memory"]
+    ["aperture_ns", "tau_ns", "gain", "memory", "bus"]
     + [f"tap_full_{k}" for k in SLICES]
     + [f"tap_reduced_{k}" for k in SLICES]
     + [f"offset_{k}" for k in SLICES]
@@ -114,14 +130,14 @@ def read_parameters(path):
 
 
 def printed(values):
-    """Lines `model.NAME = value` with volts in mV and the ns kept."""
+    """Lines `NAME = value` with volts in mV and the ns kept."""
     lines = []
     for name in PARAMETERS:
         value = values[name]
-        if name.endswith("_ns") or name in ("gain", "memory"):
-            lines.append(f"model.{name} = {value:.6g}")
+        if name.endswith("_ns") or name in ("gain", "memory", "bus"):
+            lines.append(f"{name} = {value:.6g}")
         else:
-            lines.append(f"model.{name}_mv = {1000 * value:.6g}")
+            lines.append(f"{name}_mv = {1000 * value:.6g}")
     return lines
 
 
@@ -254,12 +270,6 @@ def tap_thresholds(volts, taps):
         if any(b <= a for a, b in zip(ordered, ordered[1:])):
             raise MeasureError(f"{ladder} ladder thresholds do not rise from slice 1 to 15")
     return full, reduced
-
-
-def ladder(header, netlist, folder):
-    record = fresh(folder / "ladder.rec")
-    run_deck("ladder", "model_ladder.sp", folder, header=header, netlist=netlist, record=record)
-    return tap_thresholds(read_record(record, "tap volts"), slice_taps())
 
 
 # ------------------------------------------------------------
@@ -458,52 +468,158 @@ def input_waves(samples=SAMPLES_V):
     return vinp, vinn
 
 
-def converter_figures(times, traces, vdd, samples=SAMPLES_V):
-    """Aperture, tracking tau, gain and memory of slice 8 from its waveforms.
+def ranges(samples=SAMPLES_V):
+    """True for each sample that must take the full ladder."""
+    chosen = []
+    for x in samples:
+        if abs(abs(x) - RANGE_EDGE_V) < RANGE_CLEAR_V:
+            raise MeasureError(f"sample {x * 1000:g} mV too near the range threshold")
+        chosen.append(abs(x) > RANGE_EDGE_V)
+    if all(chosen) or not any(chosen):
+        raise MeasureError("the samples do not visit both ranges")
+    return chosen
 
-    traces: clk, lclk, azb, gp, gn, outp, outn, platep, platen, daz. The
-    auto-zero switch is off once its gate is a threshold above the higher of
-    its terminals. The held sample is the plate difference at that instant;
-    the gates at the core latch edge carry it with any gate residue, so the
-    memory is read there as a ratio that needs no gain."""
-    clk, lclk, azb, gp, gn, outp, outn, platep, platen, daz = traces
+
+def probes(taps):
+    """Trace names and their ngspice vectors: PROBES, then the tap nodes."""
+    nodes = sorted({node for pair in taps.values() for node in pair}, key=lambda n: (n[0], int(n[1:])))
+    names = dict(PROBES)
+    names.update({node: f"v(xadc.{node})" for node in nodes})
+    return names
+
+
+def latch_pairs(times, traces, taps, latch, full):
+    """Tap pair of every slice at each latch edge on the ladder that sample
+    took, averaged over the samples of each range, with the largest spread of
+    a pair between samples, and the pairs of both ladders at the start."""
+    nodes = {node for pair in taps.values() for node in pair}
+    readings = {True: [], False: []}
+    for t, chosen in zip(latch, full):
+        both = tap_thresholds({node: trim.sample(times, traces[node], t) for node in nodes}, taps)
+        readings[chosen].append(both[0] if chosen else both[1])
+    initial = tap_thresholds({node: traces[node][0] for node in nodes}, taps)
+    pairs, spread = {}, {}
+    for chosen, found in readings.items():
+        pairs[chosen] = {k: sum(r[k] for r in found) / len(found) for k in taps}
+        spread[chosen] = max(max(r[k] for r in found) - min(r[k] for r in found) for k in taps)
+    return pairs, spread, {True: initial[0], False: initial[1]}
+
+
+def pull_toward_middle(edge, start):
+    """Largest move of a pair toward mid-scale from its start value, signed."""
+    worst = 0.0
+    for k, value in edge.items():
+        move = abs(start[k]) - abs(value) if abs(start[k]) > 1e-3 else -abs(value)
+        if abs(move) > abs(worst):
+            worst = move
+    return worst
+
+
+def neighbours(samples):
+    """Previous and next sample of each; the first and last stand for themselves."""
+    count = len(samples)
+    previous = [samples[k - 1] if k > 0 else samples[k] for k in range(count)]
+    upcoming = [samples[k + 1] if k + 1 < count else samples[k] for k in range(count)]
+    return previous, upcoming
+
+
+def fit(columns, values):
+    """Least-squares coefficients of values on the columns, and the rms residual."""
+    matrix = np.array(columns, dtype=float).T
+    target = np.array(values, dtype=float)
+    solution, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
+    if rank < matrix.shape[1] or len(target) <= matrix.shape[1]:
+        raise MeasureError("converter samples do not separate the previous input from the next one")
+    residual = target - matrix @ solution
+    return [float(c) for c in solution], math.sqrt(float(np.mean(residual ** 2)))
+
+
+def stored_samples(times, plate, gate, floating, latch):
+    """Input that each sample left on slice 8's floating gates, as the latch sees it.
+
+    From the auto-zero switch's opening on, the gates follow the plates by a
+    capacitive ratio, so the plate difference at which the gates would read
+    zero stays fixed. It is found on the line through the plates and gates
+    just after the opening and at the latch edge, whose slope is the ratio
+    along that sample's own swing. A sample with a swing under 50 mV takes the
+    mean ratio of the others."""
+    ratios = []
+    for t1, t2 in zip(floating, latch):
+        swing = trim.sample(times, plate, t2) - trim.sample(times, plate, t1)
+        if abs(swing) < 0.05:
+            ratios.append(None)
+            continue
+        ratio = (trim.sample(times, gate, t1) - trim.sample(times, gate, t2)) / swing
+        if ratio <= 0:
+            raise MeasureError("gates move against their plates")
+        ratios.append(ratio)
+    known = [r for r in ratios if r is not None]
+    if len(known) < 2:
+        raise MeasureError("too few samples with a plate swing to read the gate ratio")
+    mean = sum(known) / len(known)
+    stored = []
+    for t2, ratio in zip(latch, ratios):
+        stored.append(trim.sample(times, plate, t2) + trim.sample(times, gate, t2) / (ratio or mean))
+    return stored, mean
+
+
+def converter_figures(times, traces, vdd, taps, samples=SAMPLES_V):
+    """Aperture, tracking tau, stored-sample gain, memory and bus pull of
+    slice 8, and every slice's tap pairs at the core latch edge, from the
+    converter's waveforms.
+
+    traces: by the names of probes(taps). The auto-zero switch is off once
+    its gate is a threshold above the higher of its terminals."""
     half = vdd / 2
     period = PERIOD_NS * 1e-9
-    edges = crossings(times, clk, half, True)
+    full = ranges(samples)
+    ranges(samples[1:])  # both ladders after the first sample too
+    edges = crossings(times, traces["clk"], half, True)
     if len(edges) < len(samples):
         raise MeasureError(f"{len(edges)} rising clock edges, expected {len(samples)}")
     edges = edges[:len(samples)]
-    threshold = AZ_SOURCE_V - trim.sample(times, daz, 0.5e-9)
-    plate = [p - n for p, n in zip(platep, platen)]
+    threshold = AZ_SOURCE_V - trim.sample(times, traces["daz"], 0.5e-9)
+    gp, gn, outp, outn = (traces[name] for name in ("gp", "gn", "outp", "outn"))
+    plate = [p - n for p, n in zip(traces["platep"], traces["platen"])]
     gate = [n - p for p, n in zip(gp, gn)]
-    switch_p = [a - max(g, o) + threshold for a, g, o in zip(azb, gp, outp)]
-    switch_n = [a - max(g, o) + threshold for a, g, o in zip(azb, gn, outn)]
+    switch_p = [a - max(g, o) + threshold for a, g, o in zip(traces["azb"], gp, outp)]
+    switch_n = [a - max(g, o) + threshold for a, g, o in zip(traces["azb"], gn, outn)]
 
     off, latch = [], []
     for edge in edges:
         window = (edge - 0.2e-9, edge + 1.5e-9)
         off.append(max(crossing(times, switch_p, 0.0, True, *window),
                        crossing(times, switch_n, 0.0, True, *window)))
-        latch.append(crossing(times, lclk, half, True, edge + period / 2, edge + period))
-    held = [trim.sample(times, plate, t) for t in off]
-    gated = [trim.sample(times, gate, t) for t in latch]
+        latch.append(crossing(times, traces["lclk"], half, True, edge + period / 2, edge + period))
+    for k, (t, chosen) in enumerate(zip(latch, full)):
+        if (trim.sample(times, traces["full"], t) > half) != chosen:
+            raise MeasureError(f"sample {k} ({samples[k] * 1000:g} mV) took the other ladder")
 
-    last = len(samples) - 1
-    gain = (held[last] - held[0]) / (samples[last] - samples[0])
+    # The first sample follows the operating point rather than a conversion,
+    # so the fits and the tap pairs take the samples after it.
+    stored, gate_ratio = stored_samples(times, plate, gate, [t + FLOATING_S for t in off], latch)
+    edge_plate = [trim.sample(times, plate, t) for t in latch]
+    previous, upcoming = neighbours(samples)
+    change = [p - x for p, x in zip(previous, samples)]
+    ones = [1.0] * (len(samples) - 1)
+
+    # stored sample: gain, the previous sample's memory and any direct pull of
+    # the next input; slice 8's plate at the latch edge, whose tap pair is
+    # zero: the next input's pull through the plates
+    (_, gain, memory, held_next), residual = fit([ones, samples[1:], change[1:], upcoming[1:]], stored[1:])
     if gain <= 0:
-        raise MeasureError(f"plate gain {gain:.4f} is not positive")
-    if (gated[last] - gated[1]) * (samples[last] - samples[1]) <= 0:
-        raise MeasureError("gate difference moves against the input")
-    memory = (gated[2] - gated[last]) / (gated[1] - gated[last])
-    if abs(memory) > 0.5:
-        raise MeasureError(f"memory {memory:.3f} out of reason")
+        raise MeasureError(f"stored-sample gain {gain:.4f} is not positive")
+    (_, _, plate_next), _ = fit([ones, samples[1:], upcoming[1:]], edge_plate[1:])
+    bus = held_next - plate_next
+    if abs(memory) > 0.5 or abs(bus) > 0.5:
+        raise MeasureError(f"memory {memory:.3f} or bus pull {bus:.3f} out of reason")
 
     # tracking of sample 2 from the tap it held for sample 1
-    # The settled plate of the last sample only places the first two marks,
-    # and tau comes from three equally spaced points, so a plate that settles
-    # a little off that value still gives its own time constant.
+    # The plate at the sampling instant only places the first two marks, and
+    # tau comes from three equally spaced points, so a plate that has not quite
+    # settled by then still gives its own time constant.
     start = trim.sample(times, plate, latch[1])
-    final = held[last]
+    final = trim.sample(times, plate, off[2])
     marks = [crossing(times, plate, final - level * (final - start), final > start, latch[1], off[2])
              for level in TRACK_LEVELS]
     spacing = marks[1] - marks[0]
@@ -515,21 +631,37 @@ def converter_figures(times, traces, vdd, samples=SAMPLES_V):
         raise MeasureError("plate does not settle while tracking")
     tau = spacing / math.log(ratio)
 
+    pairs, spread, initial = latch_pairs(times, traces, taps, latch[1:], full[1:])
     aperture = sum(t - e for t, e in zip(off[1:], edges[1:])) / (len(edges) - 1)
-    return {"aperture_ns": aperture * 1e9, "tau_ns": tau * 1e9, "gain": gain, "memory": memory}
+    values = {"aperture_ns": aperture * 1e9, "tau_ns": tau * 1e9, "gain": gain, "memory": memory, "bus": bus}
+    for k in taps:
+        values[f"tap_full_{k}"] = pairs[True][k]
+        values[f"tap_reduced_{k}"] = pairs[False][k]
+    extras = {
+        "kick_full_mv": 1000 * pull_toward_middle(pairs[True], initial[True]),
+        "kick_reduced_mv": 1000 * pull_toward_middle(pairs[False], initial[False]),
+        "pair_spread_full_mv": 1000 * spread[True],
+        "pair_spread_reduced_mv": 1000 * spread[False],
+        "stored_fit_residual_mv": 1000 * residual,
+        "gate_ratio": gate_ratio,
+        "latch_ns": sum(t - e for t, e in zip(latch, edges)) / len(edges) * 1e9,
+    }
+    return values, extras
 
 
 def converter(header, netlist, vdd, folder, codes):
+    taps = slice_taps()
+    names = probes(taps)
     record = fresh(folder / "converter.data")
     vinp, vinn = input_waves()
     stop = edge_ns(len(SAMPLES_V) - 1) + PERIOD_NS * 0.9
     run_deck("converter", "model_converter.sp", folder, header=header, netlist=netlist, root=ROOT, record=record,
              vinp=trim.pwl(vinp), vinn=trim.pwl(vinn), trims=trim_sources(codes, vdd, {"a": "tp", "b": "tn"}),
-             tstep=CONVERTER_STEP_PS, stop=f"{stop:g}")
-    times, traces = trim.read_waveforms(record, count=10)
+             tstep=CONVERTER_STEP_PS, stop=f"{stop:g}", probes=" ".join(names.values()))
+    times, columns = trim.read_waveforms(record, count=len(names))
     if times[-1] < stop * 1e-9 * 0.999:
         raise MeasureError(f"converter stopped at {times[-1] * 1e9:.2f} ns")
-    return converter_figures(times, traces, vdd)
+    return converter_figures(times, dict(zip(names, columns)), vdd, taps)
 
 
 # ------------------------------------------------------------
@@ -622,21 +754,27 @@ def extract(workdir, header=None, netlist=None, vdd=None, temp=None, report=None
         cpu[part] = children_cpu() - before
         return result
 
-    full, reduced = timed("ladder", lambda: ladder(header, netlist, folder))
-    for k in SLICES:
-        values[f"tap_full_{k}"] = full[k]
-        values[f"tap_reduced_{k}"] = reduced[k]
     values["noise_sigma"] = timed("noise", lambda: noise(header, netlist, temp, folder))
-    ranges = timed("range", lambda: range_comparators(header, netlist, vdd, folder))
+    range_path = timed("range", lambda: range_comparators(header, netlist, vdd, folder))
     for name in ("range_positive", "range_negative", "range_delay_ns", "range_tau_ns", "range_deadline_ns"):
-        values[name] = ranges[name]
+        values[name] = range_path[name]
     found = timed("offset", lambda: offsets(header, netlist, folder))
     for k in SLICES:
         values[f"offset_{k}"] = found[k]
-    values.update(timed("converter", lambda: converter(header, netlist, vdd, folder, ranges["codes"])))
+    measured, extras = timed("converter", lambda: converter(header, netlist, vdd, folder, range_path["codes"]))
+    values.update(measured)
     check_parameters(values)
-    report["codes"] = ranges["codes"]
+    report["codes"] = range_path["codes"]
+    report["figures"] = extras
     return values
+
+
+def report_lines(report):
+    """Trim codes, the converter run's own figures and the CPU seconds of each part."""
+    lines = [f"trim_code_positive = {report['codes']['a']}", f"trim_code_negative = {report['codes']['b']}"]
+    lines += [f"{name} = {value:.4g}" for name, value in report["figures"].items()]
+    lines += [f"cpu_{name}_s = {seconds:.1f}" for name, seconds in report["cpu"].items()]
+    return lines
 
 
 def main():
@@ -654,12 +792,8 @@ def main():
     except (MeasureError, ValueError) as error:
         print(f"model_parameters: {error}", file=sys.stderr)
         return 1
-    for line in printed(values):
+    for line in printed(values) + report_lines(report):
         print(line)
-    print(f"model.trim_code_positive = {report['codes']['a']}")
-    print(f"model.trim_code_negative = {report['codes']['b']}")
-    for name, seconds in report["cpu"].items():
-        print(f"model.cpu_{name}_s = {seconds:.1f}")
     return 0
 
 
