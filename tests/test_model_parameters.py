@@ -295,16 +295,17 @@ def sag_spread(full):
 
 
 def converter_waves(tau_ns=0.1, stored_gain=0.999, plate_gain=1.012, memory=0.02, pull=0.0, plate_next=-0.004,
-                    plate_settle=0.002, ratio=0.56, aperture_ns=0.35, kick_full=0.04, kick_reduced=0.02,
+                    plate_settle=0.002, settle_v=0.0, ratio=0.56, aperture_ns=0.35, kick_full=0.04, kick_reduced=0.02,
                     samples=mp.SAMPLES_V, ladder_of=None, swap_plates=False, swap_gates=False, invert_clock=False):
     """Converter traces by name with known answers.
 
     Slice 8's plate tracks plate_gain times the input with tau_ns and holds
     it from the auto-zero opening (aperture_ns after the edge) until 0.3 ns
     later, and then sits at its zero tap pair but for plate_settle times the
-    input and plate_next times the next input. Its gates follow the plates
-    by ratio, which differs by 2 % between the signs, from a stored sample
-    of stored_gain times the input, memory times previous minus present and
+    input, settle_v with the input's sign and plate_next times the next
+    input. Its gates follow the plates by ratio, 1 % more for a positive
+    input and 1 % less for a negative one, from a stored sample of
+    stored_gain times the input, memory times previous minus present and
     pull times the next input. Taps sag toward mid-scale by a known fraction
     of their offset from it while their ladder holds the plates; the
     fraction steps by 10 % of its value from sample to sample (sag())."""
@@ -337,13 +338,14 @@ def converter_waves(tau_ns=0.1, stored_gain=0.999, plate_gain=1.012, memory=0.02
         if k == 0 and t < edge - 0.5:
             azb = 0.0
         if off + 0.3 <= t < edge + 3.0:
-            plate = plate_settle * samples[k] + plate_next * upcoming[k]
+            plate = plate_settle * samples[k] + math.copysign(settle_v, samples[k]) * (samples[k] != 0)
+            plate += plate_next * upcoming[k]
         elif k == 0:
             plate = plate_gain * samples[0]
         else:
             start = edges[k - 1] + 3.0
             plate = plate_gain * samples[k] * (1 - math.exp(-(t - start) / tau_ns))
-        gain = ratio * (1.01 if samples[k] > 0 else 0.99)
+        gain = ratio * (1 + 0.01 * ((samples[k] > 0) - (samples[k] < 0)))
         gate = gain * (stored[k] - plate) if off + 0.05 <= t < edge + 3.0 else 0.0
         plate_p, plate_n = 0.9 + plate / 2, 0.9 - plate / 2
         gp, gn = 1.3 - gate / 2, 1.3 + gate / 2
@@ -418,6 +420,17 @@ def test_gain_from_the_gates_not_the_plates():
     assert values["gain"] == pytest.approx(0.98, abs=2e-4)
     values, _ = figures(stored_gain=1.0, plate_gain=0.98, ratio=0.4)
     assert values["gain"] == pytest.approx(1.0, abs=2e-4)
+
+
+def test_bus_pull_not_taken_from_a_settling_plate():
+    values, _ = figures(plate_settle=0.07, settle_v=0.045, plate_next=-0.004)
+    assert values["bus"] == pytest.approx(0.004, abs=2e-4)
+
+
+def test_zero_samples_needed_for_the_bus_pull():
+    samples = (0.0, -0.7875, 0.725, 0.25, 0.725, 0.0, -0.7875, 0.0)
+    with pytest.raises(MeasureError, match="zero samples"):
+        figures(samples=samples)
 
 
 def test_bus_pull_through_the_plate_has_its_sign():

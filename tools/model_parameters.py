@@ -49,13 +49,15 @@ CODE_STEP_MV = 2.5
 # Converter transient
 # Samples 1 and 2 make the full-scale step that the tracking time constant is
 # read from. The others alternate range and level so that the fit can tell the
-# previous sample's memory from the pull of the next one on the input bus.
+# previous sample's memory from the pull of the next one on the input bus, and
+# three zero samples, each before another level, leave slice 8's plates on
+# their tap so that the bus pull is read there without their settling.
 PERIOD_NS = 4.0
 FIRST_EDGE_NS = 1.0
 CHANGE_NS = 1.0
 EDGE_NS = 0.1
 COMMON_V = 0.9
-SAMPLES_V = (0.0, -0.7875, 0.725, 0.25, 0.725, -0.25, -0.7875, -0.25)
+SAMPLES_V = (0.0, -0.7875, 0.725, 0.0, 0.725, 0.0, -0.7875, 0.0)
 RANGE_EDGE_V = 0.375
 RANGE_CLEAR_V = 0.1
 CONVERTER_STEP_PS = 10
@@ -604,12 +606,19 @@ def converter_figures(times, traces, vdd, taps, samples=SAMPLES_V):
     ones = [1.0] * (len(samples) - 1)
 
     # stored sample: gain, the previous sample's memory and any direct pull of
-    # the next input; slice 8's plate at the latch edge, whose tap pair is
-    # zero: the next input's pull through the plates
+    # the next input
     (_, gain, memory, held_next), residual = fit([ones, samples[1:], change[1:], upcoming[1:]], stored[1:])
     if gain <= 0:
         raise MeasureError(f"stored-sample gain {gain:.4f} is not positive")
-    (_, _, plate_next), _ = fit([ones, samples[1:], upcoming[1:]], edge_plate[1:])
+
+    # pull of the next input through the plates, read on zero samples
+    # A plate that held a large input is still settling toward its tap at the
+    # latch edge at ss, by tens of mV; a slice deciding near its own pair
+    # starts on its tap and sees the pull alone, as slice 8 does here.
+    zeros = [k for k in range(1, len(samples)) if samples[k] == 0.0]
+    if len({upcoming[k] for k in zeros}) < 3:
+        raise MeasureError("fewer than three zero samples before different levels")
+    (_, plate_next), _ = fit([[1.0] * len(zeros), [upcoming[k] for k in zeros]], [edge_plate[k] for k in zeros])
     bus = held_next - plate_next
     if abs(memory) > 0.5 or abs(bus) > 0.5:
         raise MeasureError(f"memory {memory:.3f} or bus pull {bus:.3f} out of reason")
