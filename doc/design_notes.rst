@@ -780,3 +780,41 @@ outputs after reset, 0 routing and antenna violations, slow slack +0.1025 ns
 (ss_100C_1v60, maximum wiring, 5 % derate, 2.5 ns clock), fast hold slack
 +0.0984 ns. With the range-flag fault applied to a copy, the logic bench gave
 1926 failures. The row slack_slow leaves signoff/pending.
+
+
+33 The model at the core latch edge
+===================================
+
+The agreement row read 0.5 LSB, its limit, at codes 9 to 11 (verification
+record, section 6). The model took its ladder taps from an operating point
+and its memory from a ratio of gate differences, so it carried neither the
+strings' kick at the core latch edge nor the input bus's pull on the held
+plates. The model bench now takes both from its own eight-sample converter
+run, in which the samples alternate range and level: every slice's tap pair
+at each core latch edge on the ladder that the sample took, averaged over
+the samples of each range; and the input stored on slice 8's floating gates,
+fitted against the sample, the previous one and the next one, which gives
+the gain, the previous sample's memory and the next input's pull (bus). Three
+zero samples, each before a different level, give the pull on plates that
+start on their tap. The operating-point ladder run is gone. The model
+compares the stored sample plus bus times the present input with each
+slice's latch-edge pair plus its offset; the range comparators use the gain
+alone, since they hold their own plates.
+
+Design runs of commit 833edca at tt (2026-12-24, extracted slice, three
+mismatch samples, model bench): gain 0.998 to 0.999, memory -0.01 % of the
+step, bus 0.00 to 0.51 %, reduced pair of slice 7 -48.78 mV against -48.9 mV
+from the 0.782 V pin span, kick toward mid-scale 0.42 mV (full) and 0.70 mV
+(reduced), fit residual 0.20 mV, SNDR 23.80 to 24.05 dB. The agreement bench
+at tt found one transition differing, at code 9, by 0.25 LSB (12.5 mV), the
+resolution of its two interleaved staircases; at commit 0b63b0d it was
+0.5 LSB at codes 9 to 11. The bench cannot resolve less than 12.5 mV, so a
+single transition one staircase step apart is what limits the figure. Each
+model bench run took 6.3 CPU-minutes at tt, of which 3.2 to 3.6 went to the
+converter run, 1.2 to 1.6 to the range comparators and 1.0 to 1.3 to the
+offset search.
+
+The model's unit tests give each new parameter a known answer: planted
+converter waveforms with a set gain, memory and pull, planted tap pairs, and
+a parameter file with a line given twice or a value followed by text, which
+must fail.
