@@ -818,3 +818,33 @@ The model's unit tests give each new parameter a known answer: planted
 converter waveforms with a set gain, memory and pull, planted tap pairs, and
 a parameter file with a line given twice or a value followed by text, which
 must fail.
+
+
+34 CI time: a 20 ps staircase step and the ladder fault on the range-jump row
+==============================================================================
+
+A clean clone of commit f59f853 took more than 60 minutes for .ci/run, above
+the 45-minute aim of the drawn converter. The two longest parts were the
+staircases at a 10 ps step (three corners, the stretch rate and two in the
+agreement bench) and the nine model bench runs that the planted ladder fault
+made for the sndr row.
+
+Note 18 kept the 10 ps step because 50 ps changed codes at ss. At 20 ps the
+staircase gave the same 64 codes and ranges as at 10 ps at every corner on
+the extracted slice with the 1 kohm reduced string (design runs of
+2026-12-24, `signoff sim` of the staircase bench): at ss 911 against 1263
+CPU-seconds, at ff 14.6 against 24 minutes of wall time on a shared machine,
+and at tt the agreement bench's two transistor staircases gave identical
+records (2266 against 2763 CPU-seconds). The staircase bench and the
+agreement bench's staircases now take 20 ps. The stretch staircase at
+400 MS/s keeps 10 ps, since it was not compared.
+
+The planted ladder fault (segment 16 of the reduced string ten times long)
+is now aimed at the range-jump row. On a patched copy the sequence bench
+gave 2 bad samples and a reduced-range error of 1.75 LSB at tt, ss and ff
+(design runs of commit ddba0f0, 8 to 8.5 minutes each), so the row fails at
+every corner, against 25 CPU-minutes for its three runs where the sndr row
+took about 57 for nine model runs. The fault still moves the model: on a
+patched copy of commit 1238f69 the model bench gave 16.03 to 16.45 dB at tt
+in three samples, against 23.80 to 24.05 dB without it at commit 833edca,
+whose model is the same (design runs of 2026-12-24).

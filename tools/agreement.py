@@ -110,12 +110,14 @@ def staircase_deck(header, netlist, first_mv, record):
     if count != 1:
         raise AgreementError("benches/staircase.inc: expected one .param first line")
     staircase = staircase.replace("staircase.rec", str(record))
+    # The staircase bench's step, which gave the same codes as 10 ps
+    # (design notes, section 34).
     return "\n".join([
         f"converter staircase from {first_mv} mV",
         f".include {header}",
         f".include {netlist}",
         ".param period=4n",
-        ".param tstep=10p",
+        ".param tstep=20p",
         staircase,
         ".end",
     ]) + "\n"
