@@ -352,7 +352,7 @@ tools/plot_staircase.py from the staircase bench's record).
 The SNDR of the model against input amplitude is shown below with the adaptive
 range and with the full ladder only, from ``make model-records`` at tt
 (parameters from one model bench run on the extracted slice). Between -20 and
--6 dBFS the adaptive range gains 4 to 6 dB.
+-6 dBFS the adaptive range gains 5 to 10 dB (design run of commit 63a9978).
 
 .. image:: model_sndr_amplitude.png
 

@@ -333,11 +333,11 @@ reduced-range codes toward mid-scale after a staircase step and is the
 likely cause of the half-LSB difference, which meets the row with no margin.
 
 ``make model-records`` ran the model bench at tt and then the model's long
-records on the parameters of its first mismatch sample (design run of
-2026-12-23, extracted slice). The table below gives the SNDR against input
-amplitude in dBFS of the 1.6 Vpp full range, with the adaptive range and with
-both range thresholds moved below zero so that every sample takes the full
-ladder.
+records on the parameters of its first mismatch sample (design run of commit
+63a9978, 2026-12-24, extracted slice, the model of design notes, section 33).
+The table below gives the SNDR against input amplitude in dBFS of the
+1.6 Vpp full range, with the adaptive range and with both range thresholds
+moved below zero so that every sample takes the full ladder.
 
 .. list-table::
    :header-rows: 1
@@ -346,33 +346,33 @@ ladder.
      - Adaptive (dB)
      - Full ladder only (dB)
    * - -30
-     - 6.29
-     - 6.29
+     - 5.89
+     - 5.89
    * - -24
-     - 6.31
-     - 6.31
+     - 6.04
+     - 6.21
    * - -20
-     - 12.28
-     - 6.31
+     - 13.26
+     - 6.27
    * - -16
-     - 16.62
-     - 6.25
+     - 16.56
+     - 6.75
    * - -12
-     - 19.00
-     - 13.22
+     - 19.03
+     - 13.29
    * - -8
-     - 23.54
-     - 16.63
+     - 24.25
+     - 16.44
    * - -4
-     - 24.67
-     - 21.61
+     - 24.68
+     - 21.63
    * - 0
-     - 27.50
-     - 25.87
+     - 27.47
+     - 25.86
 
-The same run gave 24.01 dB at 0.7 Vpp, and a ramp of 3200 steps of 0.5 mV
-gave an INL of 0.40 LSB and a DNL of 0.35 LSB at most against the ideal
-transfer (tests/cases/model_nominal.params).
+The same run gave 23.80 dB at 0.7 Vpp, and a ramp of 3200 steps of 0.5 mV
+gave an INL of 0.45 LSB and a DNL of 0.33 LSB at most against the ideal
+transfer.
 
 The encoder's self-checking bench (tb/logic_tb.sv in Verilator around the
 model) printed 0 failures in 8208 checked outputs, and the reset test in Icarus 0
