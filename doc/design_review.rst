@@ -186,6 +186,9 @@ the cycle and is taken up with it.
        the planted ladder fault.
      - serious
      - Each bench's CPU time measured again and the whole run brought to at
-       most 45 minutes, with no row, corner, sample or fault dropped.
+       most 45 minutes, with no row, corner, sample or fault dropped: the
+       staircases take a 20 ps step, which gave the same codes as 10 ps at
+       every corner, and the planted ladder fault aims at the range-jump row,
+       which it fails at every corner in a third of the model bench's time.
      - the CPU table in the verification record; the CI wall time.
 
