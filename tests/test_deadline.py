@@ -3,11 +3,11 @@
 # ------------------------------------------------------------
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_case import run
 
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE = ROOT / "benches" / "deadline_measure.inc"
@@ -19,9 +19,6 @@ RCLK = 5.8
 DEADLINE = 6.15
 LCLK = 7.6
 CLOSE = 6.4
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 # ------------------------------------------------------------
@@ -89,16 +86,6 @@ def write_deck(folder, above, below, ladder, flag=None, decision=None, full_span
     deck = folder / "deadline_case.cir"
     deck.write_text("\n".join(lines) + "\n")
     return deck
-
-
-def run(deck):
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                            cwd=deck.parent, timeout=120)
-    output = result.stdout + result.stderr
-    figures = {}
-    for name, value in re.findall(rf"(?m)^(\w+) = ({NUMBER})\s*$", output):
-        figures[name] = float(value)
-    return figures, output
 
 
 def judged(tmp_path, *args, **kwargs):

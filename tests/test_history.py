@@ -3,11 +3,11 @@
 # ------------------------------------------------------------
 
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
+
+from ngspice_case import run
 
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE = ROOT / "benches" / "history_measure.inc"
@@ -21,9 +21,6 @@ RANGE_GAIN_A = 0.9
 RANGE_GAIN_B = -0.7
 AZ_THRESHOLD = 0.4
 REDUCED_TAPS = [m for m in range(9, 24) if m != 16]
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
 # ------------------------------------------------------------
@@ -131,16 +128,6 @@ def write_deck(folder, memory_mv=None, tap_mv=None, reduced_mv=None, range_mv=No
     deck = folder / "history_case.cir"
     deck.write_text("\n".join(lines) + "\n")
     return deck
-
-
-def run(deck):
-    result = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True,
-                            cwd=deck.parent, timeout=120)
-    output = result.stdout + result.stderr
-    figures = {}
-    for name, value in re.findall(rf"(?m)^(\w+) = ({NUMBER})\s*$", output):
-        figures[name] = float(value)
-    return figures, output
 
 
 # ------------------------------------------------------------
