@@ -34,7 +34,9 @@ rinn   vinnd  vinn  50
 .csparam period={period}
 .csparam samples={samples}
 .save v(code4) v(code3) v(code2) v(code1) v(code0) v(range_full) v(vinpd) v(vinnd)
-.tran 10p {1n+(samples+5)*period}
+* 20 ps gave the same codes and ranges as 10 ps at tt, ss and ff
+* (design notes, section 34)
+.tran 20p {1n+(samples+5)*period}
 
 .control
 set xtrtol=7
