@@ -838,7 +838,7 @@ and at tt the agreement bench's two transistor staircases gave identical
 records (2266 against 2763 CPU-seconds). The staircase bench and the
 agreement bench's staircases now take 20 ps. The sequence bench at 20 ps
 gave records byte for byte equal to those at 10 ps at tt, ss and ff, in 324
-to 368 s of wall time against 477 to 544 s (design runs of commit 7e32068,
+to 368 s of wall time against 477 to 544 s (design runs of commit 07b557f,
 2026-12-24), and takes 20 ps too. The agreement bench at tt with the 20 ps
 staircases still found 0.25 LSB at code 9 (design run of commit 07b64cc,
 18 minutes of wall time for its three parallel processes). The stretch
