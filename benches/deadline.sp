@@ -36,7 +36,9 @@ cq     q      0  10f
 let low  = 0.30
 let high = 0.45
 let step = 0
-while step < 24
+* 14 halvings of 150 mV leave 9.2 uV, and the latch is still undecided
+* at the deadline (design notes, section 35)
+while step < 14
   let middle = (low + high)/2
   alterparam vdiff = $&middle
   reset

@@ -853,3 +853,50 @@ took about 57 for nine model runs. The fault still moves the model: on a
 patched copy of commit 1238f69 the model bench gave 16.03 to 16.45 dB at tt
 in three samples, against 23.80 to 24.05 dB without it at commit 833edca,
 whose model is the same (design runs of 2026-12-24).
+
+
+35 CI time: the agreement staircases in halves, a shorter deadline search and the model's 20 ps step
+=====================================================================================================
+
+The CI run of commit fb02d68, with the cuts of note 34, was green but took
+55 minutes on 8 cores: 1.1 minutes to build and test, 0.5 for the core_slice
+configuration, 36.6 for the converter's rows and 16.7 for its planted faults.
+The rows kept all eight cores busy (about 293 CPU-minutes in 36.6 minutes),
+and the agreement bench, which signoff starts after the nine model runs, ended
+last but one. The faults run side by side with about two cores each, so the
+twelve deadline runs of the deadline fault, 2.8 minutes each, set the fault
+phase. The table of the verification record, section 7, gives every bench's
+time in that run.
+
+Four changes, each checked in design runs of 2026-12-24 on the extracted
+slice (commit fb02d68 with the change; wall times on a machine running
+twelve simulations on eight cores):
+
+- The agreement bench runs each of its two staircases as two consecutive
+  halves of 32 steps, each from its own first input held, four ngspice runs
+  beside the model's block runs, and the model runs the same halves. The
+  joined halves gave the same 64 codes and ranges as the whole staircases of
+  the CI run, the row read 0.25 LSB at code 9 as before, and the bench took
+  10.5 minutes instead of 17.1.
+- The deadline bench's bisection takes 14 halvings of its 150 mV window
+  instead of 24, which leaves 9.2 uV. In all twelve threshold runs the range
+  latch was still undecided at the deadline (latch_class 0, rails between
+  0.09 and 1.06 V), the thresholds moved by at most 4 uV, the row read 0 in
+  every run, and the planted deadline fault failed it in all twelve. A run
+  took 2.3 minutes under that load against 2.8 in the CI run.
+- The model bench's converter run takes 20 ps, as the staircases. At tt in
+  three samples its block CPU time fell from 202 to 91 to 106 s, the tap
+  pairs moved by at most 0.02 mV, the aperture by at most 2.3 ps, the
+  tracking time constant by at most 0.8 ps, the bus pull by at most 0.04 %
+  of the input, and the SNDR by at most 0.005 dB (23.807 to 24.050 dB).
+- The trim procedure measures each code around the prediction on a +-10 mV
+  ramp instead of +-16 mV, with the wider ramp still behind it. In all twelve
+  runs (tt, ss and ff, four samples each) it visited the same codes and gave
+  the same trim codes, trimmed thresholds and corner thresholds as the CI
+  run.
+
+The stretch staircase at 400 MS/s at 20 ps gave 6 bad steps against 7 at
+10 ps (codes 13 and 14 at -62.5 mV, 19 and 18 at +162.5 mV), so it keeps its
+10 ps step. The converter configuration now lists its project rows with the
+longest benches first (history, sequence, deadline, range decision), so that
+the short runs fill the end of the row phase.

@@ -118,6 +118,19 @@ def test_staircase_deck_starts_where_asked(tmp_path):
     assert "benches/converter.inc" not in deck and "cuarta_flash.spice" in deck
 
 
+def test_staircase_deck_takes_the_part_length(tmp_path):
+    deck = agreement.staircase_deck("header.lib", "netlist.spice", 12.5, tmp_path / "a.rec", steps=32)
+    assert ".param steps=32" in deck and ".param steps=64" not in deck
+    assert ".param first=0.012500" in deck
+
+
+def test_parts_continue_the_staircase():
+    assert agreement.parts(-787.5) == [(-787.5, 32), (12.5, 32)]
+    assert agreement.parts(-775.0, steps=64, count=4) == [(-775.0, 16), (-375.0, 16), (25.0, 16), (425.0, 16)]
+    with pytest.raises(agreement.AgreementError):
+        agreement.parts(-787.5, steps=63)
+
+
 def test_log_with_unloaded_encoder_fails():
     text = ("Cannot open shared library build/encoder/cuarta_encoder_cosim.so\n"
             "Instance: aencoder   Message: d_cosim failed to load simulation binary build/encoder/cuarta_encoder_cosim.so.\n")

@@ -19,6 +19,7 @@ LSB_MV = 50.0
 STEPS = 64
 STEP_MV = 25.0
 STARTS_MV = (-787.5, -775.0)
+PARTS = 2
 CODES = 32
 
 
@@ -97,8 +98,16 @@ def transition_error_lsb(model_record, transistor_record):
 # Transistor staircases
 # ------------------------------------------------------------
 
-def staircase_deck(header, netlist, first_mv, record):
-    """Deck text of the converter staircase starting at first_mv."""
+def parts(first_mv, steps=STEPS, count=PARTS, step_mv=STEP_MV):
+    """(first_mv, steps) of the consecutive parts that make one staircase."""
+    if steps % count:
+        raise AgreementError(f"{steps} steps do not split into {count} parts")
+    size = steps // count
+    return [(first_mv + step_mv * size * k, size) for k in range(count)]
+
+
+def staircase_deck(header, netlist, first_mv, record, steps=STEPS):
+    """Deck text of the converter staircase of steps steps starting at first_mv."""
     converter = (ROOT / "benches" / "converter.inc").read_text()
     converter = converter.replace(".include ip/cuarta_flash.spice", f".include {ROOT}/ip/cuarta_flash.spice")
     converter = converter.replace("$ROOT", str(ROOT))
@@ -109,6 +118,9 @@ def staircase_deck(header, netlist, first_mv, record):
     staircase, count = re.subn(r"(?m)^\.param first=\S+$", f".param first={first_mv / 1000:.6f}", staircase)
     if count != 1:
         raise AgreementError("benches/staircase.inc: expected one .param first line")
+    staircase, count = re.subn(r"(?m)^\.param steps=\S+$", f".param steps={steps}", staircase)
+    if count != 1:
+        raise AgreementError("benches/staircase.inc: expected one .param steps line")
     staircase = staircase.replace("staircase.rec", str(record))
     # The staircase bench's step, which gave the same codes as 10 ps
     # (design notes, section 34).
@@ -123,28 +135,28 @@ def staircase_deck(header, netlist, first_mv, record):
     ]) + "\n"
 
 
-def start(header, netlist, first_mv, folder):
+def start(header, netlist, first_mv, steps, folder):
     """Start one transistor staircase; returns what finish() needs."""
-    record = folder / f"staircase_{abs(first_mv):.1f}.rec"
-    deck = folder / f"staircase_{abs(first_mv):.1f}.sp"
-    deck.write_text(staircase_deck(header, netlist, first_mv, record))
+    record = folder / f"staircase_{first_mv:+.1f}.rec"
+    deck = folder / f"staircase_{first_mv:+.1f}.sp"
+    deck.write_text(staircase_deck(header, netlist, first_mv, record, steps))
     if record.exists():
         record.unlink()
     log = deck.with_suffix(".log")
     with open(log, "w") as out:
         process = subprocess.Popen(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
-    return process, deck, log, record
+    return process, deck, log, record, steps
 
 
 def finish(run):
-    process, deck, log, record = run
+    process, deck, log, record, count = run
     returncode = process.wait()
     text = log.read_text()
     if returncode != 0 or log_failed(text):
         raise AgreementError(f"ngspice failed on {deck}, see {log}")
     steps = transistor_steps(record)
-    if len(steps) != STEPS:
-        raise AgreementError(f"{record}: {len(steps)} steps, expected {STEPS}")
+    if len(steps) != count:
+        raise AgreementError(f"{record}: {len(steps)} steps, expected {count}")
     return steps
 
 
@@ -163,11 +175,14 @@ def main():
         return 2
     import model_parameters
 
-    # The two staircases run beside the block runs, one ngspice each, so
-    # that the bench takes about as long as one staircase.
+    # Each staircase runs in consecutive parts beside the block runs, one
+    # ngspice each, so that the bench takes about as long as one part. Each
+    # part starts from its own first input held, as the model's run of the
+    # same part does.
+    pieces = [piece for first_mv in STARTS_MV for piece in parts(first_mv)]
     runs = []
     try:
-        runs = [start(header, netlist, first_mv, folder) for first_mv in STARTS_MV]
+        runs = [start(header, netlist, first_mv, steps, folder) for first_mv, steps in pieces]
         parameters = model_parameters.extract(folder)
         model_parameters.write_parameters(folder / "model.params", parameters)
         binary = model.build(folder)
@@ -178,12 +193,12 @@ def main():
         model_parameters.write_parameters(path, dict(parameters, noise_sigma=0.0))
 
         transistor, predicted = [], []
-        for first_mv, run in zip(STARTS_MV, runs):
+        for (first_mv, steps), run in zip(pieces, runs):
             transistor += finish(run)
-            record = model.run(binary, path, seed + 1, folder / f"model_{abs(first_mv):.1f}.txt",
+            record = model.run(binary, path, seed + 1, folder / f"model_{first_mv:+.1f}.txt",
                                "+stimulus=staircase", f"+first={first_mv / 1000:.6f}",
-                               f"+stepsize={STEP_MV / 1000:.6f}", f"+steps={STEPS}")
-            predicted += model_steps(record, first_mv)
+                               f"+stepsize={STEP_MV / 1000:.6f}", f"+steps={steps}")
+            predicted += model_steps(record, first_mv, count=steps)
         differences = transition_differences(predicted, transistor)
     except (AgreementError, model.ModelError, model_parameters.MeasureError) as error:
         print(f"agreement: {error}", file=sys.stderr)

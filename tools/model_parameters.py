@@ -60,7 +60,8 @@ COMMON_V = 0.9
 SAMPLES_V = (0.0, -0.7875, 0.725, 0.0, 0.725, 0.0, -0.7875, 0.0)
 RANGE_EDGE_V = 0.375
 RANGE_CLEAR_V = 0.1
-CONVERTER_STEP_PS = 10
+# 20 ps, as the staircases (design notes, section 35)
+CONVERTER_STEP_PS = 20
 FLOATING_S = 100e-12
 AZ_SOURCE_V = 1.4
 TRACK_LEVELS = (0.5, 0.2)

@@ -296,8 +296,10 @@ def trim(header, netlist, corner_vdd, folder):
                 plan.append((c, k, held, expected))
         if not plan:
             break
+        # +-10 mV around each code's expected threshold; a prediction further
+        # off falls back to the wider ramp.
         values = search(f"codes{round_number}", [
-            [(c, held, ramp(expected, 16, 2)) for c, _, held, expected in plan],
+            [(c, held, ramp(expected, 10, 2)) for c, _, held, expected in plan],
             [(c, held, ramp(expected, 40, 4)) for c, _, held, expected in plan]],
             trim_header, netlist, TRIM_VDD, folder)
         for (c, k, _, _), value in zip(plan, values):
