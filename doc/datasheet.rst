@@ -104,8 +104,8 @@ The encoder has the ports in the table below.
 ========
 
 The sample is taken when the auto-zero switches of the slices open, one delay
-stage after the rising edge of clk (0.52 ns at tt, extracted slice, model
-bench of the CI run). The range comparators sample at the same instant and
+stage after the rising edge of clk (0.50 ns at tt, extracted slice, model
+bench of the CI run of commit c82a43a). The range comparators sample at the same instant and
 their latches fire eight delay stages after the edge. The phase generator
 then connects the selected ladder to the core plates, or the full ladder when
 no range decision is ready by the deadline, which a replica latch fired with
@@ -121,7 +121,7 @@ therefore available on code after edge n + 4, a latency of four clock
 cycles from the sampling instant.
 
 The timing figures in the table below come from the transistor benches with
-the extracted slice.
+the extracted slice, in the CI run of commit c82a43a.
 
 .. list-table::
    :header-rows: 1
@@ -135,11 +135,11 @@ the extracted slice.
      -
      -
    * - Aperture, rising clock edge to the auto-zero switches open
-     - 0.52 ns
+     - 0.50 ns
      - tt
      - model bench, extracted slice, CI run
    * - Range latch clock to decision at 15 mV overdrive
-     - 0.15 ns
+     - 0.16 ns
      - tt
      - model bench, schematic range comparator, CI run
    * - Core latch decision at 5 mV overdrive
@@ -154,7 +154,7 @@ the extracted slice.
 While rst_n is low, code and range_full are 0. The reset test in Icarus
 (tools/reset_test.py) drives rst_n low with the clock running and with it
 stopped and finds no unknown output in either case. The first code after the
-release of rst_n that belongs to a sample is the one after the third rising
+release of rst_n that belongs to a sample is the one after the fourth rising
 edge. rst_n is not timed against clk, so the first code after a release can
 be spoiled, and every later one is correct because no state is held.
 
@@ -191,16 +191,20 @@ the latch undecided has not been measured.
 5 Input and reference
 =====================
 
-The three strings between vrefp and vrefn (full 1 kohm, reduced 4 kohm, range
-4 kohm) draw about 1.2 mA, so a 5 ohm reference source at each pin leaves a
-span of 0.788 V at tt (0.789 V at ss, 0.787 V at ff). The thresholds are
-ratiometric to that span.
+The three strings between vrefp and vrefn (full 1 kohm, reduced 1 kohm, range
+4 kohm) draw 1.78 mA at tt (1.60 mA at ss, 1.99 mA at ff), so a 5 ohm
+reference source at each pin leaves a span of 0.782 V at tt (0.784 V at ss,
+0.780 V at ff; staircase bench, CI run of commit c82a43a). The thresholds are
+ratiometric to that span. At the core latch edge the worst tap pair of either
+core string is 0.73 mV from its share of that span at tt, 10.75 mV at ss and
+0.22 mV at ff (history bench), because at ss the strings have about 0.84 ns to
+recover from the plates' charge.
 
 The input pins see the plates of the thirty core and range capacitors switch
 between the input and the ladders every clock. Driven through 50 ohm at each
 pin, the pin voltage departs from the source by up to the figures in the
 table below while the input is held at full scale (history bench,
-pin_kick_mv). The driver must settle such kicks within the track phase.
+pin_kick_mv, CI run of commit c82a43a). The driver must settle such kicks within the track phase.
 
 .. list-table::
    :header-rows: 1
@@ -210,9 +214,9 @@ pin_kick_mv). The driver must settle such kicks within the track phase.
    * - tt
      - 108
    * - ss
-     - 90
+     - 94
    * - ff
-     - 137
+     - 131
 
 6 Electrical characteristics
 ============================
@@ -233,12 +237,12 @@ signoff/pending with their causes.
      - Source
    * - Staircase steps outside their bound
      - 0
-     - 0 at tt and ff, 9 at ss (missed)
+     - 0
      - tt, ss, ff
      - transistors
    * - Largest code error, reduced range
      - 1.0 LSB
-     - 0.75 LSB at tt and ff, 1.25 LSB at ss (missed)
+     - 0.75 LSB
      - tt, ss, ff
      - transistors
    * - Largest code error, full range
@@ -248,37 +252,37 @@ signoff/pending with their causes.
      - transistors
    * - Core offset sigma, untrimmed
      - 8 mV
-     - 3.63 mV
+     - 4.33 mV
      - tt, 30 samples
      - transistors
    * - Range thresholds after trim
      - 355 to 395 mV
-     - 366.3 to 384.3 mV
+     - 365.6 to 385.3 mV
      - tt, ss, ff, 4 samples
      - transistors
    * - SNDR, 0.7 Vpp at 124.3 MHz
      - 22 dB
-     - 23.5 to 24.0 dB at tt
+     - 23.75 to 24.06 dB
      - tt, ss, ff, 3 samples
      - model, parameters from the extracted slice
    * - Model against transistors, staircase transitions
      - 0.5 LSB
-     - 0.5 LSB
+     - 0.25 LSB
      - tt
      - model and transistors
    * - Stored sample memory, input-referred
      - 6.25 mV
-     - 7.3 mV at tt, 13.3 mV at ss (missed)
+     - 7.28 mV at tt, 13.01 mV at ss (missed), 5.26 mV at ff
      - tt, ss, ff
      - transistors
    * - Power at 250 MS/s, both ladders included
      - 20 mW
-     - 13.79 mW
+     - 14.24 mW
      - tt
      - transistors
    * - Reference span at the pins, 5 ohm sources
      -
-     - 0.788 V
+     - 0.782 V
      - tt
      - transistors
 
@@ -299,8 +303,8 @@ switches, plate charging and the phase generator).
      - Power at tt (mW)
      - Method
    * - Ladders, from vrefp and vrefn
-     - 0.95
-     - 1.19 mA through a 0.788 V span, staircase bench
+     - 1.39
+     - 1.78 mA through a 0.782 V span, staircase bench
    * - Core preamplifier tails, 15 slices
      - 5.5
      - design currents, not simulated alone
@@ -311,8 +315,8 @@ switches, plate charging and the phase generator).
      - 6.6
      - total less the rows above
    * - Total
-     - 13.79
-     - staircase bench, CI run
+     - 14.24
+     - staircase bench, CI run of commit c82a43a
 
 8 Noise
 =======
@@ -323,7 +327,7 @@ slice in its compare phase (full ladder on the plates, auto-zero switches
 open) and runs .noise from 10 MHz to 100 GHz on the preamplifier's
 differential output, divides it by the preamplifier's gain, and adds the kT/C
 of both sampling capacitors. The result is 0.72 mV input-referred at tt (model
-bench, extracted slice, CI run), well below the 50 mV reduced LSB. The
+bench, extracted slice, CI run of commit c82a43a), well below the 50 mV reduced LSB. The
 StrongARM's own noise is not included. The model adds this sigma as a seeded
 Gaussian to every comparison.
 
@@ -345,7 +349,8 @@ every converter bench. The other blocks are not drawn yet.
 =========
 
 The staircase at tt with the extracted slice is shown below (plot made by
-tools/plot_staircase.py from the staircase bench's record).
+tools/plot_staircase.py from the staircase bench's record in the CI run of
+commit c82a43a).
 
 .. image:: staircase_tt.png
 

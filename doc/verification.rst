@@ -9,35 +9,37 @@ The figures below were simulated in ngspice 45 with the sky130A models through
 ``signoff``. Each row names its run and whether it comes from the schematic
 netlists, the extracted core slice or the model. These kinds of run made them:
 
-* CI run: ``bash .ci/run`` in a clean clone of commit 8043a78 with ``../shared``
-  beside it (read-only) and an empty HOME, on 2026-12-23, which ran ``signoff
+* CI run: ``bash .ci/run`` in a clean clone of commit c82a43a with ``../shared``
+  beside it (read-only) and an empty HOME, on 2026-12-24, which ran ``signoff
   run`` whole on both configurations: SIGNOFF PASS for core_slice and SIGNOFF
-  FAIL for cuarta_flash, whose deadline row missed (design notes, section 29)
-  and has since been entered in the pending list. The encoder RTL of that
-  commit is the one-stage count; its successor (commit 8f8de2b) was timed in
-  design runs of the flow. In that run every converter
-  bench and the model's block runs simulated the drawn slice's extracted
-  netlist (Magic, capacitance only) in all fifteen places, as build/signoff/
-  cuarta_flash/netlists/core_slice.spice shows; signoff's own table calls
-  those rows "schematic" (pending row tool_extracted_label).
-* Earlier CI runs: commit dee9098 (the first with the extracted slice) and
-  commit 46e5e6f (the schematic slice), cited where a figure comes from them.
+  OPEN for cuarta_flash, whose only failing items are the two cycle rows on
+  the pending list (sample_memory and range_in_converter); the three planted
+  faults were each caught. It took 39.5 minutes from the clone's first command
+  to the last line on 8 cores, with no other run on the machine. Every
+  converter bench and the model's block runs simulated the drawn slice's
+  extracted netlist (Magic, capacitance only) in all fifteen places, as
+  build/signoff/cuarta_flash/netlists/core_slice.spice shows; signoff's own
+  table calls those rows "schematic" (pending row tool_extracted_label).
+* Earlier CI runs: commit fb02d68 (the same circuits, 55 minutes, before the
+  time cuts of design notes, section 35), commit 8043a78 (the 4 kohm reduced
+  string and the two-stage encoder), commit dee9098 (the first with the
+  extracted slice) and commit 46e5e6f (the schematic slice), cited where a
+  figure comes from them.
 * Design runs: ``signoff sim signoff/cuarta_flash.toml BENCH --corner C`` on
-  2026-12-23. Sections 3 and 4 come from design runs on the schematic of
-  commit b544a99, before the slice was drawn and resized; the first-cut
-  figures in section 3 come from the same history bench on the circuit of
-  commit 81af4f7. The design notes, sections 23 to 27, give the design runs
-  on the extracted slice.
+  2026-12-23 and 2026-12-24. Sections 3 and 4 come from design runs on the
+  schematic of commit b544a99, before the slice was drawn and resized; the
+  first-cut figures in section 3 come from the same history bench on the
+  circuit of commit 81af4f7. The design notes give the design runs on the
+  extracted slice.
 
 2 Results
 =========
 
 The table gives each row with its worst figure over the corners and samples
-that the row names, from the CI run of commit 8043a78. The transistor rows use
+that the row names, from the CI run of commit c82a43a. The transistor rows use
 the extracted slice, and the sndr rows use the model with parameters from the
-extracted slice. The misses stand in signoff/pending with their causes. On
-the schematic slice before its resizing (CI run of commit 46e5e6f) every
-transistor row here was met except range_in_converter (8.24 mV at ss).
+extracted slice. The two misses stand in signoff/pending with their causes and
+are left to the cycle's redesign.
 
 .. list-table::
    :header-rows: 1
@@ -52,47 +54,47 @@ transistor row here was met except range_in_converter (8.24 mV at ss).
      - tt
    * - function
      - 0 steps
-     - 9, missed
-     - ss (0 at tt and ff)
+     - 0
+     - tt, ss, ff
    * - monotonic
      - 0 steps
      - 0
      - tt, ss, ff
    * - error_reduced
      - 1.0 LSB
-     - 1.25 LSB, missed
-     - ss (0.75 at tt and ff)
+     - 0.75 LSB
+     - tt, ss, ff
    * - error_full
      - 1.5 LSB
      - 1.25 LSB
      - tt, ss, ff
    * - power
      - 20 mW
-     - 13.79 mW
-     - tt
+     - 14.24 mW
+     - tt (11.79 at ss, 17.74 at ff, printed)
    * - decision_time, both configurations
      - 1.5 ns
      - 0.936 ns
-     - ss, 125 C (0.862 ns at -40 C)
+     - ss, 125 C (0.861 ns at -40 C)
    * - offset_sigma
      - 8 mV
-     - 3.63 mV
+     - 4.33 mV
      - tt, 30 samples
    * - range_threshold_positive
      - 355 to 395 mV
-     - 371.25 to 384.25 mV
+     - 365.62 to 380.25 mV
      - tt, ss, ff, 4 samples each
    * - range_threshold_negative
      - 355 to 395 mV
-     - 366.25 to 384.25 mV
+     - 367.25 to 385.25 mV
      - tt, ss, ff, 4 samples each
    * - sndr (model)
      - 22 dB
-     - 23.55 dB
-     - tt sample 2 (23.71 at ff, 24.11 at ss)
+     - 23.75
+     - ss sample 1 (23.81 at tt, 23.96 at ff)
    * - model_agreement
      - 0.5 LSB
-     - 0.5 LSB
+     - 0.25
      - tt
    * - range_decision
      - -0.1 ns
@@ -104,20 +106,20 @@ transistor row here was met except range_in_converter (8.24 mV at ss).
      - ss, -40 C (-0.271 at 125 C)
    * - deadline
      - 0
-     - 4, missed
-     - ff sample 1 (0 in the other eleven runs)
+     - 0
+     - tt, ss, ff, 4 samples each
    * - range_jump
      - 0 samples
-     - 1, missed
-     - ss (0 at tt and ff)
+     - 0
+     - tt, ss, ff
    * - sample_memory
      - 6.25 mV
-     - 13.31 mV, missed
+     - 13.01 mV, missed
      - ss (7.28 at tt, missed; 5.26 at ff)
    * - range_in_converter
      - 2 mV
-     - 21.77 mV, missed
-     - ss (2.20 at tt, missed; 1.53 at ff)
+     - 20.40 mV, missed
+     - ss (2.19 at tt, missed; 1.61 at ff)
    * - bottom_plate_gap
      - 0.1 ns
      - 0.214 ns
@@ -136,23 +138,28 @@ transistor row here was met except range_in_converter (8.24 mV at ss).
      - routed encoder
    * - slack_slow
      - 0 ns
-     - -0.102 ns, missed (design run of commit 8f8de2b; -2.553 ns in the CI run)
+     - +0.1025 ns
      - ss_100C_1v60, 5 % derate
    * - slack_fast
      - 0 ns
-     - +0.099 ns (design run of commit 8f8de2b; +0.103 ns in the CI run)
+     - +0.0984 ns
      - ff_n40C_1v95, 5 % derate
    * - sndr_stretch (model)
      - 24 dB
-     - 23.55 dB, missed
-     - 5 of 9 runs below 24 dB (tt and ff)
+     - 23.75, missed
+     - 5 of 9 runs below 24 dB (tt, ss and ff)
    * - convert_400 (stretch)
      - 0 steps
-     - 22 steps
+     - 7 steps
      - tt
 
-The pin span vrefp - vrefn printed by the staircase bench is 0.788 V at tt,
-0.789 V at ss and 0.787 V at ff.
+The staircase bench printed a pin span vrefp - vrefn of 0.782 V at tt,
+0.784 V at ss and 0.780 V at ff, with 1.78, 1.60 and 1.99 mA into vrefp.
+The history bench printed the worst tap pair error of both core strings at
+the core latch edge against that span: 0.73 mV at tt, 10.75 mV at ss (9.07 mV
+on the full string) and 0.22 mV at ff. The offset sigma was 3.63 mV in the CI
+run of commit 8043a78, before the reduced string became 1 kohm and the encoder
+got its third stage; why it moved to 4.33 mV was not examined.
 
 3 Review repairs
 ================
@@ -288,27 +295,34 @@ CPU-minutes.
 5 Time step
 ===========
 
-The staircase at a 50 ps step gave the same 64 codes as at 10 ps at tt and ff
-but not at ss (steps +-412.5 mV one code further out), so the staircase keeps
-its 10 ps step (design note 18).
+Design note 18 kept a 10 ps step because 50 ps changed codes at ss. At 20 ps
+the staircase gave the same 64 codes as at 10 ps at tt, ss and ff, the
+sequence the same records at tt, ss and ff, and the agreement bench's
+transistor staircases the same records at tt, so these benches take 20 ps
+(design notes, sections 34 and 35). The model bench's converter run takes
+20 ps too, which moved its parameters by at most 0.02 mV of tap and 2.3 ps of
+aperture at tt. The stretch staircase at 400 MS/s changed two codes at 20 ps
+and keeps 10 ps, as do the history, deadline and offset benches.
 
 6 Model and encoder
 ===================
 
 The model bench runs its blocks at the corner and mismatch sample that CI
-gives it, on the same netlists as the converter benches. It takes the ladder
-taps from an operating point, the offsets of all fifteen slices from one
-bisection deck, the range thresholds at the codes that the trim procedure
-picks, the range decision delay, regeneration time constant and deadline
-from the range path alone, the aperture, tracking time constant, gain and
-memory from a five-sample transient of the whole converter, and the noise
-from .noise (datasheet, section 8). It then runs the model in Verilator on
-1024 samples of a 0.35 V sine at 124.3 MHz (509 cycles). The agreement bench
-makes the same block runs and two transistor staircases of 64 steps from
--787.5 and -775 mV, which together resolve every transition to 12.5 mV.
+gives it, on the same netlists as the converter benches. It takes the offsets
+of all fifteen slices from one bisection deck, the range thresholds at the
+codes that the trim procedure picks, the range decision delay, regeneration
+time constant and deadline from the range path alone, and from an
+eight-sample transient of the whole converter the aperture, the tracking time
+constant, every slice's tap pair at the core latch edge in each range, and
+the stored sample's gain, previous-sample memory and next-input pull (design
+notes, section 33); the noise comes from .noise (datasheet, section 8). It
+then runs the model in Verilator on 1024 samples of a 0.35 V sine at
+124.3 MHz (509 cycles). The agreement bench makes the same block runs and two
+transistor staircases of 64 steps from -787.5 and -775 mV, each in two
+halves, which together resolve every transition to 12.5 mV.
 
 The table below gives the model's SNDR for the three mismatch samples at each
-corner, from the CI run of commit 8043a78.
+corner, from the CI run of commit c82a43a.
 
 .. list-table::
    :header-rows: 1
@@ -316,21 +330,16 @@ corner, from the CI run of commit 8043a78.
    * - Corner
      - SNDR, lowest and highest of 3 samples (dB)
    * - tt
-     - 23.55 to 24.01
+     - 23.81 to 24.05
    * - ss
-     - 24.11 to 24.57
+     - 23.75 to 24.03
    * - ff
-     - 23.71 to 23.98
+     - 23.96 to 24.06
 
-At tt the agreement bench found the largest difference at codes 9 to 11,
-where the transistors' transitions lie 25 mV nearer mid-scale than the
-model's (-312.5 against -337.5 mV for code 9), and 12.5 mV at most elsewhere
-(design run of commit 0b63b0d; the CI run gave the same 0.5 LSB). The model's
-memory parameter, read as a ratio of gate differences at the core latch
-edge, is below 0.01 %, so the model does not carry the 7.3 mV input-bus
-memory of the history bench at tt. That memory pulls the transistors'
-reduced-range codes toward mid-scale after a staircase step and is the
-likely cause of the half-LSB difference, which meets the row with no margin.
+At tt the agreement bench found one transition that differs, at code 9, by
+0.25 LSB (12.5 mV), the resolution of its two interleaved staircases (CI
+run of commit c82a43a); with the model of the operating-point taps it was
+0.5 LSB at codes 9 to 11 (CI run of commit 8043a78).
 
 ``make model-records`` ran the model bench at tt and then the model's long
 records on the parameters of its first mismatch sample (design run of commit
@@ -375,92 +384,109 @@ gave an INL of 0.45 LSB and a DNL of 0.33 LSB at most against the ideal
 transfer.
 
 The encoder's self-checking bench (tb/logic_tb.sv in Verilator around the
-model) printed 0 failures in 8208 checked outputs, and the reset test in Icarus 0
-unknown outputs with the clock running and stopped (CI run of commit
-8043a78). The sky130hd flow routed the encoder with 0 violations; on the RTL
-of commit 8f8de2b its slack was -0.102 ns at the slow corner and +0.099 ns at
-the fast one (design run), against -2.553 and +0.103 ns for the one-stage
-count in the CI run. The attempts at the slow-corner slack
-are in the design notes, section 28.
+model) printed 0 failures in 8210 checked outputs, and the reset test in Icarus
+0 unknown outputs with the clock running and stopped. The sky130hd flow routed
+the three-stage encoder with 0 violations and a slack of +0.1025 ns at the
+slow corner and +0.0984 ns at the fast one, with the 2.5 ns clock and a 5 %
+derate (CI run of commit c82a43a; design notes, sections 28 and 32).
 
 7 CPU time
 ==========
 
-Each ngspice run uses one thread. The times below are the user time of one
-``signoff sim`` run (design runs), and the sum counts every run that CI makes.
+Each ngspice run uses one thread. The table gives the wall time of every run
+in the CI run of commit c82a43a, from the first to the last file in its run
+folder, while the runs shared the 8 cores (more than eight processes while
+the agreement bench ran), so a run's CPU time is at most its wall time. The agreement bench runs five processes at once (four staircase
+halves and the block runs). The planted faults run side by side after the
+rows, with about two cores each.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs in CI
-     - CPU a run (min)
+     - Minutes a run
      - Total (min)
-   * - staircase, whole converter with the encoder in d_cosim
+   * - staircase, whole converter with the encoder in d_cosim, 20 ps
      - 3
-     - 22.7 (tt), 19.7 (ss), 22.8 (ff)
-     - 65
-   * - staircase400, stretch
+     - 12.7 to 13.7
+     - 39.7
+   * - staircase400, stretch, 10 ps
      - 1
-     - not timed alone (68 clocks of 2.5 ns, estimated 16)
-     - 16
-   * - sequence
-     - 3
-     - 5.1 (tt), 7.2 (ss), from the first cut
-     - 19
-   * - history
-     - 3
-     - 6.3 (tt and ss), from the first cut
-     - 20
-   * - decision
-     - 2
-     - 0.25
-     - 0.5
-   * - offset
-     - 30
-     - 0.12
-     - 3.6
+     - 17.0
+     - 17.0
+   * - agreement, four staircase halves and the block runs at once (about five cores)
+     - 1
+     - 10.6
+     - 10.6
+   * - model, block runs and the model
+     - 9
+     - 3.6 to 5.5
+     - 38.4
    * - trim
      - 12
-     - 3.9 (tt, no mismatch), from the first cut
-     - 47
-   * - range_decision
-     - 5
-     - 1.3
-     - 6.5
+     - 1.7 to 2.0
+     - 23.1
+   * - flow, sky130hd at two corners
+     - 1
+     - 2.7
+     - 2.7
+   * - history
+     - 3
+     - 9.5 to 9.8
+     - 29.0
+   * - sequence, 20 ps
+     - 3
+     - 5.3 to 6.2
+     - 17.2
    * - deadline
      - 12
+     - 1.3 to 1.6
+     - 17.1
+   * - range_decision
+     - 4
      - 1.4
-     - 17
-   * - planted fault deadline_polarity, the deadline row again
+     - 5.5
+   * - offset
+     - 30
+     - 0.1 to 0.2
+     - 3.8
+   * - decision
+     - 2
+     - 0.3
+     - 0.6
+   * - logic
+     - 1
+     - 0.3
+     - 0.3
+   * - reset
+     - 1
+     - 0.0
+     - 0.0
+   * - planted fault deadline_polarity, the deadline bench again
      - 12
-     - 1.4
-     - 17
+     - 1.2 to 1.4
+     - 16.1
+   * - planted fault ladder_segment_length, the sequence bench again
+     - 3
+     - 3.5 to 4.3
+     - 12.1
+   * - planted fault range_flag_early, the logic bench again
+     - 1
+     - 0.2
+     - 0.2
    * - core_slice configuration: DRC, LVS, extraction, decision, layout fault
      - 1
-     - under 1 in all
-     - 1
+     - 0.3
+     - 0.3
    * - Sum
      -
      -
-     - about 213
+     - 233
 
-The CI run of commit 46e5e6f took 37.9 minutes of wall time on 8 cores, with
-236 CPU-minutes of user time, including the build and the unit tests, while
-other runs shared the machine. A second clean-clone CI run of commit cc13cc8,
-which changes only records, comments and a plot title, had the machine to
-itself and took 39.3 minutes with 256 CPU-minutes, with the same verdicts and
-figures. Both are above the 30-minute aim. The three staircases at a 10 ps
-step set the length, since each takes 20 to 23 CPU-minutes and a coarser step
-changed codes at ss.
-
-Since commit 94f25c0 both configurations solve with KLU (``[spice] options``).
-On the schematic of commit a911af9 the three staircases with KLU gave records
-byte for byte equal to those with the default Sparse solver, in 8.2 to 8.5
-CPU-minutes a run against 20 to 23, and the sequence at tt likewise (199
-against 334 s); these were design runs of 2026-12-23, not CI. The CI run of
-commit dee9098, with the extracted slice in all fifteen places, took 28.6
-minutes of wall time from the clone to the last line on 8 cores: 1433 s for
-the converter's rows, 248 s for its planted fault and under half a minute for
-the core_slice configuration. The per-bench CPU times in the table above were
-not measured again with KLU and the extracted slice.
+The whole .ci/run took 39.5 minutes of wall time on 8 cores: 0.9 minutes to
+install, build and run the unit tests, 0.4 for the core_slice configuration,
+30.0 (1801 s) for the converter's rows and 8.2 (491 s) for its three planted
+faults, with no other run on the machine. The CI run of commit fb02d68, before
+the cuts of design notes, section 35, took 55 minutes (36.6 for the rows and
+16.7 for the faults).

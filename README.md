@@ -28,45 +28,43 @@ reduced strings never reaches their taps.
 
 ## 2 Results
 
-The figures below come from the clean-clone CI run of commit 8043a78 on 2026-12-23 (`signoff run` on both
-configurations: SIGNOFF PASS for core_slice, SIGNOFF FAIL for cuarta_flash because of its deadline row, which has since
-been entered in the pending list), except the encoder's slack, which comes from a design run of the flow on the RTL of
-commit 8f8de2b, merged after that CI run. Every converter row simulates the drawn core slice's extracted netlist (Magic,
-capacitance only) in all fifteen places, with the schematics of the other blocks; signoff's own tables call these rows
-"schematic" (a pending row starting with "tool:"). The model's parameters come from block runs on the same netlists at
-the same corner and sample. Rows marked missed stand in `signoff/pending` with their causes; the design notes record
-the attempts. The verification record in doc/ gives every row and the runs behind it, and the datasheet describes the
-macro.
+The figures below come from the clean-clone CI run of commit c82a43a on 2026-12-24 (`signoff run` on both configurations:
+SIGNOFF PASS for core_slice, SIGNOFF OPEN for cuarta_flash, whose only failing items are the two cycle rows in the
+pending list; the three planted faults were each caught). Every converter row simulates the drawn core slice's
+extracted netlist (Magic, capacitance only) in all fifteen places, with the schematics of the other blocks; signoff's
+own tables call these rows "schematic" (a pending row starting with "tool:"). The model's parameters come from block
+runs on the same netlists at the same corner and sample. Rows marked missed stand in `signoff/pending` with their
+causes; the design notes record the attempts. The verification record in doc/ gives every row and the runs behind it,
+and the datasheet describes the macro.
 
 | Figure | Limit | Result | Corners | Source |
 |---|---|---|---|---|
-| Staircase steps in the wrong range, decreasing or outside their bound | 0 | 9 steps, missed | ss (0 at tt and ff) | extracted slice |
+| Staircase steps in the wrong range, decreasing or outside their bound | 0 | 0 | tt, ss, ff | extracted slice |
 | Staircase reversals | 0 | 0 | tt, ss, ff | extracted slice |
-| Largest code error, reduced range | 1.0 LSB | 1.25 LSB, missed | ss (0.75 at tt and ff) | extracted slice |
+| Largest code error, reduced range | 1.0 LSB | 0.75 LSB | tt, ss, ff | extracted slice |
 | Largest code error, full range, in reduced LSBs | 1.5 LSB | 1.25 LSB | tt, ss, ff | extracted slice |
-| Power at 250 MS/s, both ladders included | 20 mW | 13.79 mW | tt | extracted slice |
+| Power at 250 MS/s, both ladders included | 20 mW | 14.24 mW | tt | extracted slice |
 | Core decision time at 5 mV overdrive | 1.5 ns | 0.94 ns | ss at 1.71 V, 125 C (0.86 ns at -40 C) | extracted slice (both configurations) |
-| Core input-referred offset sigma, untrimmed | 8 mV | 3.63 mV | tt, 30 samples | extracted slice |
-| Range thresholds after trim | 355 to 395 mV | 366.3 to 384.3 mV | tt, ss, ff, 4 samples | extracted slice |
-| SNDR, 0.7 Vpp sine at 124.3 MHz | 22 dB | 23.5 dB | tt, ss, ff, 3 samples | model |
-| Model against transistors, staircase transitions | 0.5 LSB | 0.5 LSB | tt | model and extracted slice |
+| Core input-referred offset sigma, untrimmed | 8 mV | 4.33 mV | tt, 30 samples | extracted slice |
+| Range thresholds after trim | 355 to 395 mV | 365.6 to 385.3 mV | tt, ss, ff, 4 samples | extracted slice |
+| SNDR, 0.7 Vpp sine at 124.3 MHz | 22 dB | 23.75 dB | tt, ss, ff, 3 samples | model |
+| Model against transistors, staircase transitions | 0.5 LSB | 0.25 LSB | tt | model and extracted slice |
 | Range decision at 15 mV against the deadline | -0.1 ns | -0.17 ns | tt, ss (-40, 125 C), ff | extracted slice |
-| Wrong ladder selections, input on the range threshold | 0 | 4, missed | ff sample 1 (0 in the other 11 runs) | extracted slice |
-| Range-jump sequence, wrong range or code | 0 | 1 sample, missed | ss (0 at tt and ff) | extracted slice |
-| Stored sample memory, input-referred | 6.25 mV | 13.31 mV, missed | ss (7.28 at tt, missed; 5.26 at ff) | extracted slice |
-| Range threshold in the converter against the range path alone | 2 mV | 21.8 mV, missed | ss (2.2 at tt, 1.5 at ff) | extracted slice |
+| Wrong ladder selections, input on the range threshold | 0 | 0 | tt, ss, ff, 4 samples | extracted slice |
+| Range-jump sequence, wrong range or code | 0 | 0 | tt, ss, ff | extracted slice |
+| Stored sample memory, input-referred | 6.25 mV | 13.01 mV, missed | ss (7.28 at tt, missed; 5.26 at ff) | extracted slice |
+| Range threshold in the converter against the range path alone | 2 mV | 20.40 mV, missed | ss (2.19 at tt, missed; 1.61 at ff) | extracted slice |
 | Auto-zero switch off to first input gate edge | 0.1 ns | 0.21 ns | ss (0.14 at tt, 0.08 at ff) | extracted slice |
 | Encoder bench failures | 0 | 0 | no analog corner | encoder RTL with the model |
 | Encoder unknown outputs after reset | 0 | 0 | no analog corner | encoder RTL in Icarus |
 | Encoder routing and antenna violations | 0 | 0 | sky130hd flow | routed encoder |
-| Encoder slack, slow corner, 5 % derate | 0 ns | -0.10 ns, missed | ss_100C_1v60 | routed encoder, design run |
-| Encoder slack, fast corner, 5 % derate | 0 ns | +0.10 ns | ff_n40C_1v95 | routed encoder, design run |
-| SNDR (stretch) | 24 dB | 23.5 dB | tt, ss, ff, 3 samples | model |
-| Staircase at 400 MS/s (stretch) | 0 | 22 steps | tt | extracted slice |
+| Encoder slack, slow corner, 5 % derate, 400 MHz | 0 ns | +0.10 ns | ss_100C_1v60 | routed encoder |
+| Encoder slack, fast corner, 5 % derate | 0 ns | +0.098 ns | ff_n40C_1v95 | routed encoder |
+| SNDR (stretch) | 24 dB | 23.75 dB, missed | tt, ss, ff, 3 samples | model |
+| Staircase at 400 MS/s (stretch) | 0 | 7 steps, missed | tt | extracted slice |
 
-On the schematic slice (CI run of commit 46e5e6f, before the slice was resized for its drawing) every transistor row
-above except the range shift was met; the drawn slice's gates are about twice as slow against their wiring, which
-costs the slow corner its margins (design note 23).
+The two cycle rows, sample memory and range threshold in the converter, are left to the redesign of the conversion
+cycle (design notes, sections 23, 24 and 30).
 
 ![Staircase at tt](doc/staircase_tt.png)
 
