@@ -105,8 +105,8 @@ The encoder has the ports in the table below.
 
 The sample is taken when the auto-zero switches of the slices open, one delay
 stage after the rising edge of clk (0.50 ns at tt, extracted slice, model
-bench of the CI run of commit c82a43a). The range comparators sample at the same instant and
-their latches fire eight delay stages after the edge. The phase generator
+bench of the CI run of commit c82a43a). The range comparators sample at the
+same instant and their latches fire eight delay stages after the edge. The phase generator
 then connects the selected ladder to the core plates, or the full ladder when
 no range decision is ready by the deadline, which a replica latch fired with
 the range latches sets. The core latches fire two delay stages after the
@@ -204,7 +204,8 @@ The input pins see the plates of the thirty core and range capacitors switch
 between the input and the ladders every clock. Driven through 50 ohm at each
 pin, the pin voltage departs from the source by up to the figures in the
 table below while the input is held at full scale (history bench,
-pin_kick_mv, CI run of commit c82a43a). The driver must settle such kicks within the track phase.
+pin_kick_mv, CI run of commit c82a43a). The driver must settle such kicks
+within the track phase.
 
 .. list-table::
    :header-rows: 1
