@@ -212,34 +212,20 @@ def test_undecided_with_both_rails_high_or_low(tmp_path):
 # At a 2 V supply the edges 1.6 V and 0.4 V are exact in binary floating point.
 # A latch read as decided the other way makes all four checks wrong.
 
-def test_band_edges_below_side(tmp_path):
-    high_edge = judged(tmp_path, 0.0, 1.6, "full", supply=2.0)
-    assert high_edge["latch_class"] == 0
-    assert high_edge["wrong_selections"] == 0
-    past_high = judged(tmp_path, 0.0, 1.601, "full", supply=2.0)
-    assert past_high["latch_class"] == -1
-    assert past_high["wrong_selections"] == 4
-    low_edge = judged(tmp_path, 0.4, 2.0, "full", supply=2.0)
-    assert low_edge["latch_class"] == 0
-    assert low_edge["wrong_selections"] == 0
-    past_low = judged(tmp_path, 0.399, 2.0, "full", supply=2.0)
-    assert past_low["latch_class"] == -1
-    assert past_low["wrong_selections"] == 4
-
-
-def test_band_edges_above_side(tmp_path):
-    high_edge = judged(tmp_path, 1.6, 0.0, "reduced", supply=2.0)
-    assert high_edge["latch_class"] == 0
-    assert high_edge["wrong_selections"] == 0
-    past_high = judged(tmp_path, 1.601, 0.0, "reduced", supply=2.0)
-    assert past_high["latch_class"] == 1
-    assert past_high["wrong_selections"] == 4
-    low_edge = judged(tmp_path, 2.0, 0.4, "reduced", supply=2.0)
-    assert low_edge["latch_class"] == 0
-    assert low_edge["wrong_selections"] == 0
-    past_low = judged(tmp_path, 2.0, 0.399, "reduced", supply=2.0)
-    assert past_low["latch_class"] == 1
-    assert past_low["wrong_selections"] == 4
+@pytest.mark.parametrize("above, below, ladder, latch_class, wrong", [
+    (0.0, 1.6, "full", 0, 0),
+    (0.0, 1.601, "full", -1, 4),
+    (0.4, 2.0, "full", 0, 0),
+    (0.399, 2.0, "full", -1, 4),
+    (1.6, 0.0, "reduced", 0, 0),
+    (1.601, 0.0, "reduced", 1, 4),
+    (2.0, 0.4, "reduced", 0, 0),
+    (2.0, 0.399, "reduced", 1, 4),
+])
+def test_band_edges(tmp_path, above, below, ladder, latch_class, wrong):
+    figures = judged(tmp_path, above, below, ladder, supply=2.0)
+    assert figures["latch_class"] == latch_class
+    assert figures["wrong_selections"] == wrong
 
 
 # ------------------------------------------------------------
