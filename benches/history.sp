@@ -1,4 +1,4 @@
-whole converter, sample memory, both core strings and range taps after full-scale history
+whole converter, deadline case then full-scale history: memory, ladders, range taps, cycle times
 
 * ------------------------------------------------------------
 * history.sp  sample and reference memory of the converter
@@ -6,19 +6,26 @@ whole converter, sample memory, both core strings and range taps after full-scal
 
 .param period=4n
 
-* Input, one level a clock, moved 1 ns after each rising edge
+* Input, one level a clock, moved 1 ns after each rising edge. Sample 0 is
+* taken at the first edge on the positive range threshold that the search
+* below finds, so its selection waits for the deadline.
 * sample   0      1       2       3      4      5      6       7      8
-*          0   -787.5  -787.5  -787.5  +375  +725   +725  -787.5  +725  mV
+*       vdiff -787.5  -787.5  -787.5  +375  +725   +725  -787.5  +725  mV
 * sample   9     10      11      12     13     14     15      16
 *       -375  +312.5   +375     0    -375 -787.5 -787.5  +787.5        mV
-vinpd  vinpd  0  pwl(0n 0.9 6n 0.9 6.1n 0.50625 18n 0.50625 18.1n 1.0875 22n 1.0875
-+ 22.1n 1.2625 30n 1.2625 30.1n 0.50625 34n 0.50625 34.1n 1.2625 38n 1.2625
-+ 38.1n 0.7125 42n 0.7125 42.1n 1.05625 46n 1.05625 46.1n 1.0875 50n 1.0875
-+ 50.1n 0.9 54n 0.9 54.1n 0.7125 58n 0.7125 58.1n 0.50625 66n 0.50625 66.1n 1.29375)
-vinnd  vinnd  0  pwl(0n 0.9 6n 0.9 6.1n 1.29375 18n 1.29375 18.1n 0.7125 22n 0.7125
-+ 22.1n 0.5375 30n 0.5375 30.1n 1.29375 34n 1.29375 34.1n 0.5375 38n 0.5375
-+ 38.1n 1.0875 42n 1.0875 42.1n 0.74375 46n 0.74375 46.1n 0.7125 50n 0.7125
-+ 50.1n 0.9 54n 0.9 54.1n 1.0875 58n 1.0875 58.1n 1.29375 66n 1.29375 66.1n 0.50625)
+vinpd  vinpd  vdeadp pwl(0n 0.9 2n 0.9 2.1n 0.50625 14n 0.50625 14.1n 1.0875 18n 1.0875
++ 18.1n 1.2625 26n 1.2625 26.1n 0.50625 30n 0.50625 30.1n 1.2625 34n 1.2625
++ 34.1n 0.7125 38n 0.7125 38.1n 1.05625 42n 1.05625 42.1n 1.0875 46n 1.0875
++ 46.1n 0.9 50n 0.9 50.1n 0.7125 54n 0.7125 54.1n 0.50625 62n 0.50625 62.1n 1.29375)
+vinnd  vinnd  vdeadn pwl(0n 0.9 2n 0.9 2.1n 1.29375 14n 1.29375 14.1n 0.7125 18n 0.7125
++ 18.1n 0.5375 26n 0.5375 26.1n 1.29375 30n 1.29375 30.1n 0.5375 34n 0.5375
++ 34.1n 1.0875 38n 1.0875 38.1n 0.74375 42n 0.74375 42.1n 0.7125 46n 0.7125
++ 46.1n 0.9 50n 0.9 50.1n 1.0875 54n 1.0875 54.1n 1.29375 62n 1.29375 62.1n 0.50625)
+
+* Deadline case on top of the levels above, set by the search with alter,
+* since alterparam needs a reset that parses the models again (20 s a trial)
+vdeadp vdeadp 0  pwl(0n 0.1875 2n 0.1875 2.1n 0)
+vdeadn vdeadn 0  pwl(0n -0.1875 2n -0.1875 2.1n 0)
 rinp   vinpd  vinp  50
 rinn   vinnd  vinn  50
 
@@ -73,16 +80,56 @@ iaz    daz    0  3.33u
 .csparam half={vdd/2}
 .csparam period={period}
 .csparam supply={vdd}
-.save v(xadc.lclk) v(xadc.rclk) v(rclka) v(vrefp) v(vrefn)
+.save v(clk) v(xadc.rclk) v(xadc.xphase.deadline) v(xadc.lclk_b) v(rclka) v(vrefp) v(vrefn)
++ v(xadc.a_above) v(xadc.phf_b) v(xadc.phfb_b) v(xadc.phr_b) v(xadc.phrb_b)
 + v(xadc.g2) v(xadc.g4) v(xadc.g6) v(xadc.g8) v(xadc.g10) v(xadc.g12) v(xadc.g14)
 + v(xadc.g19) v(xadc.g21) v(xadc.g23) v(xadc.g25) v(xadc.g27) v(xadc.g29) v(xadc.g31)
 + v(xadc.w9) v(xadc.w10) v(xadc.w11) v(xadc.w12) v(xadc.w13) v(xadc.w14) v(xadc.w15)
 + v(xadc.w17) v(xadc.w18) v(xadc.w19) v(xadc.w20) v(xadc.w21) v(xadc.w22) v(xadc.w23)
 + v(xadc.xc8.gp) v(xadc.xc8.gn) v(xadc.xc8.outp) v(xadc.xc8.outn)
 + v(xadc.xc8.azb) v(xadc.xc8.en) v(xadc.xc8.enb) v(vinp) v(vinn) v(vinpd) v(vinnd)
++ v(xadc.xc4.gp) v(xadc.xc4.gn) v(xadc.xc4.outp) v(xadc.xc4.outn) v(xadc.xc4.azb)
++ v(xadc.xc4.en) v(xadc.xc4.enb) v(xadc.xc4.slf) v(xadc.xc4.slfb) v(xadc.xc4.slr) v(xadc.xc4.slrb)
 + v(xadc.xrangep.gp) v(xadc.xrangep.gn) v(xadc.xrangen.gp) v(xadc.xrangen.gn)
 + v(xrnga.gp) v(xrnga.gn) v(xrngb.gp) v(xrngb.gn) v(daz)
-.tran 10p 74n
+
+.control
+set xtrtol=7
+
+* threshold of the positive range comparator at the first edge, by bisection
+* Every trial runs the same netlist with the step and options of the final
+* run and ends just after the first deadline, so the final run repeats the
+* trajectory of the last trial up to there.
+let low  = 0.30
+let high = 0.45
+let step = 0
+while step < 14
+  let middle = (low + high)/2
+  let level = middle/2
+  alter @vdeadp[pwl] = [ 0 $&level 2n $&level 2.1n 0 ]
+  alter @vdeadn[pwl] = [ 0 -$&level 2n -$&level 2.1n 0 ]
+  tran 10p 3n
+  meas tran above find v(xadc.a_above) at=2.8n
+  if above > half
+    let high = middle
+  else
+    let low = middle
+  end
+  destroy all
+  let step = step + 1
+end
+let threshold = (low + high)/2
+let level = threshold/2
+alter @vdeadp[pwl] = [ 0 $&level 2n $&level 2.1n 0 ]
+alter @vdeadn[pwl] = [ 0 -$&level 2n -$&level 2.1n 0 ]
+tran 10p 70n
+let threshold_mv = threshold*1000
+meas tran input_at find v(vinpd) at=1n
+meas tran input_bt find v(vinnd) at=1n
+let deadline_input_mv = 1000*(input_at - input_bt)
+echo "threshold_mv = $&threshold_mv"
+echo "deadline_input_mv = $&deadline_input_mv"
+.endc
 
 .include benches/history_measure.inc
 .end

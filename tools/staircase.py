@@ -39,13 +39,16 @@ class Sample:
     input_mv: float
     code: int
     full: bool
+    ladders: int = 1
 
 
 # ------------------------------------------------------------
 # Record reading
 # ------------------------------------------------------------
 
-def read_record(path, first_column="step"):
+def read_record(path, first_column="step", ladders=False):
+    """Samples of a record. With ladders, a fifth column counts the ladders
+    that closed in the sample's window, which must be exactly one."""
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
@@ -56,17 +59,18 @@ def read_record(path, first_column="step"):
             if line.strip() and not line.lstrip().startswith("#")]
     if not rows:
         raise RecordError(f"{path}: no header and no samples")
-    header = [first_column, "input_mv", "code", "full"]
+    header = [first_column, "input_mv", "code", "full"] + (["ladders"] if ladders else [])
     if rows[0][1] != header:
         raise RecordError(f"{path}:{rows[0][0]}: header is not '{' '.join(header)}'")
 
     samples = []
     for number, words in rows[1:]:
         where = f"{path}:{number}"
-        if len(words) != 4:
-            raise RecordError(f"{where}: {len(words)} columns, not 4")
+        if len(words) != len(header):
+            raise RecordError(f"{where}: {len(words)} columns, not {len(header)}")
         try:
             index, input_mv, code, full = _whole(words[0]), float(words[1]), _whole(words[2]), _whole(words[3])
+            closed = _whole(words[4]) if ladders else 1
         except ValueError:
             raise RecordError(f"{where}: not numbers: {' '.join(words)}") from None
         if not math.isfinite(input_mv):
@@ -75,9 +79,11 @@ def read_record(path, first_column="step"):
             raise RecordError(f"{where}: code {code} outside 0 to {CODES - 1}")
         if full not in (0, 1):
             raise RecordError(f"{where}: full is {full}, not 0 or 1")
+        if closed not in (0, 1, 2):
+            raise RecordError(f"{where}: {closed} ladders, not 0, 1 or 2")
         if index != len(samples):
             raise RecordError(f"{where}: {first_column} {index} where {len(samples)} was due")
-        samples.append(Sample(index, input_mv, code, bool(full)))
+        samples.append(Sample(index, input_mv, code, bool(full), closed))
 
     if not samples:
         raise RecordError(f"{path}: header but no samples")
@@ -170,10 +176,17 @@ def staircase_figures(samples):
     }
 
 
+def ladder_overlap(sample):
+    """Both ladders or neither closed in the sample's window."""
+    return sample.ladders != 1
+
+
 def sequence_figures(samples):
     """Samples in any order, as the range-jump bench takes them."""
     return {
-        "bad_samples": sum(wrong_range(sample) or outside_bound(sample) for sample in samples),
+        "bad_samples": sum(wrong_range(sample) or outside_bound(sample) or ladder_overlap(sample)
+                           for sample in samples),
+        "ladder_overlaps": sum(map(ladder_overlap, samples)),
         "error_reduced_lsb": largest_error(samples, full=False),
         "error_full_lsb": largest_error(samples, full=True),
     }
@@ -235,7 +248,7 @@ def main(arguments=None):
             if options.supply:
                 figures |= supply_figures(read_values(options.supply, SUPPLY_NAMES))
         else:
-            figures = sequence_figures(read_record(options.record, "sample"))
+            figures = sequence_figures(read_record(options.record, "sample", ladders=True))
     except RecordError as error:
         print(f"staircase.py: {error}", file=sys.stderr)
         return 2
