@@ -45,12 +45,21 @@ def rows(inputs, **thresholds):
     return [(index, value, *convert(value, **thresholds)) for index, value in enumerate(inputs)]
 
 
-def write(folder, rows, first_column="step", name="record.txt"):
+def write(folder, rows, first_column="step", name="record.txt", ladders=None):
+    """A record; a sequence record ("sample") gets the ladder column, one
+    ladder a sample unless ladders maps a sample to another count."""
     path = folder / name
-    lines = [f"{first_column} input_mv code full"]
-    lines += [f"{index} {value:g} {code} {full}" for index, value, code, full in rows]
+    sequence = first_column == "sample"
+    ladders = ladders or {}
+    lines = [f"{first_column} input_mv code full" + (" ladders" if sequence else "")]
+    for index, value, code, full in rows:
+        lines.append(f"{index} {value:g} {code} {full}" + (f" {ladders.get(index, 1)}" if sequence else ""))
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def sequence_figures(path):
+    return staircase.sequence_figures(staircase.read_record(path, "sample", ladders=True))
 
 
 def figures(folder, rows):
@@ -104,7 +113,7 @@ def test_ideal_codes_by_hand(tmp_path):
 def test_ideal_fine_sequence(tmp_path):
     inputs = [-799.5 + step for step in range(1600)]
     path = write(tmp_path, rows(inputs), "sample")
-    result = staircase.sequence_figures(staircase.read_record(path, "sample"))
+    result = sequence_figures(path)
     assert result["bad_samples"] == 0
     assert result["error_reduced_lsb"] == pytest.approx(0.49)
     assert result["error_full_lsb"] == pytest.approx(0.99)
@@ -303,7 +312,7 @@ def test_input_written_in_wrong_unit(tmp_path):
 def test_sequence_in_any_order(tmp_path):
     inputs = [-787.5, 12.5, 787.5, -12.5, 412.5, -337.5, 362.5, -412.5]
     path = write(tmp_path, rows(inputs), "sample")
-    result = staircase.sequence_figures(staircase.read_record(path, "sample"))
+    result = sequence_figures(path)
     assert result["bad_samples"] == 0
 
 
@@ -313,7 +322,7 @@ def test_sequence_catches_range_and_bound(tmp_path):
     record[1] = (1, 12.5, 16, 1)
     record[4] = (4, 412.5, 26, 1)
     path = write(tmp_path, record, "sample")
-    result = staircase.sequence_figures(staircase.read_record(path, "sample"))
+    result = sequence_figures(path)
     assert result["bad_samples"] == 2
     assert result["error_full_lsb"] == 2.25
 
@@ -321,12 +330,52 @@ def test_sequence_catches_range_and_bound(tmp_path):
 def test_sequence_bound_is_inclusive(tmp_path):
     record = [(0, 25.0, 15, 0), (1, 550.0, 25, 1), (2, 26.0, 15, 0), (3, 551.0, 25, 1)]
     path = write(tmp_path, record, "sample")
-    result = staircase.sequence_figures(staircase.read_record(path, "sample"))
+    result = sequence_figures(path)
     assert result["bad_samples"] == 2
     assert result["error_reduced_lsb"] == pytest.approx(1.02)
     assert result["error_full_lsb"] == pytest.approx(1.52)
     path = write(tmp_path, record[:2], "sample")
-    assert staircase.sequence_figures(staircase.read_record(path, "sample"))["bad_samples"] == 0
+    assert sequence_figures(path)["bad_samples"] == 0
+
+
+def test_sequence_counts_ladder_overlaps(tmp_path):
+    inputs = [-787.5, 12.5, 787.5, -12.5, 412.5, -337.5]
+    first = sequence_figures(write(tmp_path, rows(inputs), "sample", ladders={1: 2, 4: 0}))
+    assert first["bad_samples"] == 2
+    assert first["ladder_overlaps"] == 2
+    second = sequence_figures(write(tmp_path, rows(inputs), "sample", ladders={4: 2}))
+    assert second["bad_samples"] == 1
+    assert second["ladder_overlaps"] == 1
+
+
+def test_sequence_overlap_and_wrong_range_count_once(tmp_path):
+    record = rows([-787.5, 12.5, 787.5])
+    record[1] = (1, 12.5, 16, 1)
+    result = sequence_figures(write(tmp_path, record, "sample", ladders={1: 2}))
+    assert result["bad_samples"] == 1
+    assert result["ladder_overlaps"] == 1
+
+
+@pytest.mark.parametrize("ladders", ["3", "-1", "1.5", "x", ""])
+def test_sequence_ladder_column_garbled(tmp_path, ladders):
+    path = tmp_path / "record.txt"
+    path.write_text(f"sample input_mv code full ladders\n0 12.5 16 0 1\n1 -787.5 0 1 {ladders}\n")
+    with pytest.raises(staircase.RecordError):
+        sequence_figures(path)
+
+
+def test_sequence_record_without_ladder_column(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("sample input_mv code full\n0 12.5 16 0\n")
+    with pytest.raises(staircase.RecordError):
+        sequence_figures(path)
+
+
+def test_staircase_record_with_ladder_column(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("\n".join(["step input_mv code full ladders"] + [line + " 1" for line in good_lines()[1:]]))
+    with pytest.raises(staircase.RecordError):
+        staircase.read_record(path)
 
 
 # ------------------------------------------------------------
@@ -458,7 +507,24 @@ def test_command_line_sequence(tmp_path):
     record = write(tmp_path, rows([12.5, -787.5, 412.5]), "sample")
     run = run_tool("sequence", record)
     assert run.returncode == 0, run.stderr
-    assert parse(run.stdout) == {"bad_samples": 0, "error_reduced_lsb": 0.25, "error_full_lsb": 0.75}
+    assert parse(run.stdout) == {"bad_samples": 0, "ladder_overlaps": 0, "error_reduced_lsb": 0.25,
+                                 "error_full_lsb": 0.75}
+
+
+def test_command_line_sequence_overlap(tmp_path):
+    record = write(tmp_path, rows([12.5, -787.5, 412.5]), "sample", ladders={2: 2})
+    run = run_tool("sequence", record)
+    assert run.returncode == 0, run.stderr
+    assert parse(run.stdout)["bad_samples"] == 1
+    assert parse(run.stdout)["ladder_overlaps"] == 1
+
+
+def test_command_line_sequence_needs_ladder_column(tmp_path):
+    record = write(tmp_path, rows([12.5, -787.5]), "step")
+    record.write_text(record.read_text().replace("step", "sample", 1))
+    run = run_tool("sequence", record)
+    assert run.returncode != 0
+    assert run.stdout == ""
 
 
 def test_command_line_no_reduced_step_prints_nan(tmp_path):
