@@ -8,9 +8,9 @@ whole converter, deadline case then full-scale history: memory, ladders, range t
 
 * Input, one level a clock, moved 1 ns after each rising edge. Sample 0 is
 * taken at the first edge on the positive range threshold that the search
-* below finds, so its selection waits for the deadline.
+* below finds (+thr), so its selection waits for the deadline.
 * sample   0      1       2       3      4      5      6       7      8
-*       vdiff -787.5  -787.5  -787.5  +375  +725   +725  -787.5  +725  mV
+*        +thr -787.5  -787.5  -787.5  +375  +725   +725  -787.5  +725  mV
 * sample   9     10      11      12     13     14     15      16
 *       -375  +312.5   +375     0    -375 -787.5 -787.5  +787.5        mV
 vinpd  vinpd  vdeadp pwl(0n 0.9 2n 0.9 2.1n 0.50625 14n 0.50625 14.1n 1.0875 18n 1.0875
@@ -23,7 +23,7 @@ vinnd  vinnd  vdeadn pwl(0n 0.9 2n 0.9 2.1n 1.29375 14n 1.29375 14.1n 0.7125 18n
 + 46.1n 0.9 50n 0.9 50.1n 1.0875 54n 1.0875 54.1n 1.29375 62n 1.29375 62.1n 0.50625)
 
 * Deadline case on top of the levels above, set by the search with alter,
-* since alterparam needs a reset that parses the models again (20 s a trial)
+* since alterparam needs a reset, which parses the models again every trial
 vdeadp vdeadp 0  pwl(0n 0.1875 2n 0.1875 2.1n 0)
 vdeadn vdeadn 0  pwl(0n -0.1875 2n -0.1875 2.1n 0)
 rinp   vinpd  vinp  50
@@ -81,7 +81,7 @@ iaz    daz    0  3.33u
 .csparam period={period}
 .csparam supply={vdd}
 .save v(clk) v(xadc.rclk) v(xadc.xphase.deadline) v(xadc.lclk_b) v(rclka) v(vrefp) v(vrefn)
-+ v(xadc.a_above) v(xadc.phf_b) v(xadc.phfb_b) v(xadc.phr_b) v(xadc.phrb_b)
++ v(xadc.a_above) v(xadc.a_below) v(xadc.phf_b) v(xadc.phfb_b) v(xadc.phr_b) v(xadc.phrb_b)
 + v(xadc.g2) v(xadc.g4) v(xadc.g6) v(xadc.g8) v(xadc.g10) v(xadc.g12) v(xadc.g14)
 + v(xadc.g19) v(xadc.g21) v(xadc.g23) v(xadc.g25) v(xadc.g27) v(xadc.g29) v(xadc.g31)
 + v(xadc.w9) v(xadc.w10) v(xadc.w11) v(xadc.w12) v(xadc.w13) v(xadc.w14) v(xadc.w15)
@@ -129,6 +129,13 @@ meas tran input_bt find v(vinnd) at=1n
 let deadline_input_mv = 1000*(input_at - input_bt)
 echo "threshold_mv = $&threshold_mv"
 echo "deadline_input_mv = $&deadline_input_mv"
+
+* range latch rails at the first deadline, near half supply when undecided
+meas tran deadline_at when v(xadc.xphase.deadline)=$&half rise=1 from=1n to=3n
+meas tran above_at find v(xadc.a_above) at=$&deadline_at
+meas tran below_at find v(xadc.a_below) at=$&deadline_at
+echo "deadline_above_v = $&above_at"
+echo "deadline_below_v = $&below_at"
 .endc
 
 .include benches/history_measure.inc

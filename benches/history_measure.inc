@@ -17,8 +17,8 @@ let vtaz = 1.4 - vt_az
 * Sampling instants of slice 4
 * ------------------------------------------------------------
 
-* sample k is taken at the clock edge at 1 + 4k ns; the instant after the
-* last sample closes its cycle
+* sample k is taken at the clock edge at 1 + 4k ns, and the instant after
+* the last sample closes its cycle
 let samples = 17
 let clock_at = vector(samples + 1)
 let sample_at = vector(samples + 1)
