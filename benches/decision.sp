@@ -47,11 +47,13 @@ xdut   vinp vinn g16 g16 w16 w16 phf phfb phr phrb az smp lclk tmo vbn q done vd
 cq     q      0  10f
 
 .csparam half={vdd/2}
-.save v(lclk) v(q)
+.save v(lclk) v(q) v(xdut.en)
 .tran 5p 30n
 
 .control
 run
+
+* Decision at 5 mV of each sign
 meas tran up   trig v(lclk) val=$&half td=14.0n rise=1 targ v(q) val=$&half td=14.0n rise=1
 meas tran down trig v(lclk) val=$&half td=26.0n rise=1 targ v(q) val=$&half td=26.0n fall=1
 meas tran qup0   find v(q) at=14.05n
@@ -67,6 +69,28 @@ if qup0 < half and qup1 > half and qdown0 > half and qdown1 < half
   echo "delay_ns = $&delay"
 else
   echo "decision wrong or missing"
+end
+
+* Track gating after the full-scale samples, -FS from 16 ns and +FS from 20 ns
+* The input gates must be open at the latch clock and closed 0.2 ns after
+* the next clock edge, so that an edge of the wrong sample is not timed.
+meas tran lclk_neg when v(lclk)=$&half rise=1 td=18.0n
+meas tran lclk_pos when v(lclk)=$&half rise=1 td=22.0n
+meas tran track_neg when v(xdut.en)=$&half rise=1 td=18.0n
+meas tran track_pos when v(xdut.en)=$&half rise=1 td=22.0n
+meas tran en_neg0 find v(xdut.en) at=$&lclk_neg
+meas tran en_pos0 find v(xdut.en) at=$&lclk_pos
+meas tran en_neg1 find v(xdut.en) at=20.2n
+meas tran en_pos1 find v(xdut.en) at=24.2n
+if en_neg0 < half and en_pos0 < half and en_neg1 > half and en_pos1 > half
+  let slow = track_neg - lclk_neg
+  if track_pos - lclk_pos > slow
+    let slow = track_pos - lclk_pos
+  end
+  let track = slow*1e9
+  echo "track_ns = $&track"
+else
+  echo "track gating wrong or missing"
 end
 .endc
 .end

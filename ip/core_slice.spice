@@ -10,15 +10,20 @@ xsn   vinn platen en enb vdd vss sampler
 
 * Preamplifier and latch
 xpre  platep platen gp gn outp outn tapfp tapfn taprp taprn slf slfb slr slrb azb vbn vdd vss preamp
-xsa   outp outn lclk dp dn q done vdd vss strongarm
+xsa   outp outn lclk dp dn q doneb vdd vss strongarm_latch
+xdon  done  doneb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42  ; port only, light on doneb
+xdop  done  doneb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* Track gating
-xtkn1 trackb done  vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  ; track starts on this edge
-xtkn2 trackb tmo   vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xtkp1 trackb done  tkx   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtkp2 tkx   tmo   vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtin  track trackb vss   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; 18 um of gates and 14 fF of drawn wire
-xtip  track trackb vdd   vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Track gating, track = done or tmo
+* The NAND takes the latch's doneb, so track rises two gates after the
+* latch rails. tmo is inverted here and its pull-up matches the one on
+* doneb, so that the timeout starts the track phase as fast as a decision.
+xtmn  tmob  tmo   vss   vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58  ; 10 um of NAND gates
+xtmp  tmob  tmo   vdd   vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtkn1 track doneb tkx   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; doneb next to the output, so a decision need not charge tkx
+xtkn2 tkx   tmob  vss   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtkp1 track doneb vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  ; 22 um of gates and 16 fF of drawn wire
+xtkp2 track tmob  vdd   vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Auto-zero drive, azb low closes the switches
 xazn1 azb   az    azx   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; closes the two 10.8 um switches
@@ -48,8 +53,8 @@ xlrip slrb slr   vdd  vdd sky130_fd_pr__pfet_01v8 w=3   l=0.15 ad=0.87 as=0.87 p
 * The ladder lines fall on one gate from track and en rises on two, the
 * NAND and the inverter, so the ladder is off first. A further two-inverter
 * delay here cost the drawn slice 0.15 ns of track time at ss.
-xenn1 enb   smp   enx   vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  ; drives two 8 um pfet gates
-xenn2 enx   track vss   vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xenn1 enb   smp   enx   vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; drives two 8 um pfet gates and the en inverter
+xenn2 enx   track vss   vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xenp1 enb   smp   vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xenp2 enb   track vdd   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xeni  en    enb   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  ; drives two 6 um nfet gates

@@ -2,7 +2,17 @@
 * strongarm.spice  StrongARM latch with set-reset latch and done
 * ------------------------------------------------------------
 
+* Latch with an active-high done, for the range comparator and the replica
 .subckt strongarm inp inn clk dp dn q done vdd vss
+xlatch inp inn clk dp dn q doneb vdd vss strongarm_latch
+xdon   done doneb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xdop   done doneb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends strongarm
+
+* Latch with the done detector's own active-low output
+* The core slice gates its track phase straight from doneb, one NAND later,
+* so the inverter that makes done is left to the user.
+.subckt strongarm_latch inp inn clk dp dn q doneb vdd vss
 
 * Latch core
 xtail tail clk  vss  vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 70 mV decided in 0.4 ns at ss
@@ -48,12 +58,10 @@ xqn   q    r    vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xqp   q    r    vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Done detector
-* Sized for the drawn slice, where done starts the track phase: the
+* Sized for the drawn slice, where doneb starts the track phase: the
 * minimum gates first drawn were twice as slow against their wires.
 xdn1  doneb dp  vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xdn2  doneb dn  vss  vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xdp1  dx    dp  vdd  vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
 xdp2  doneb dn  dx   vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.73 as=0.73 pd=5.58 ps=5.58
-xdon  done  doneb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
-xdop  done  doneb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-.ends strongarm
+.ends strongarm_latch

@@ -371,9 +371,9 @@ mirrored pfet_01v8_lvt  2    0.35 4 -17.8 p {vinp platep vinp platep vinp}    en
 # Ladder select at the left, then the dual-rail inverters, set-reset latch,
 # output inverter and done detector under the latch core, where sp and sn
 # come down, then the track gating, auto-zero and input gate drive. The
-# pmos stand up to 4 um tall and wider devices are split over two columns;
-# the two empty columns held a delay pair that the input gate drive no
-# longer takes.
+# pmos stand up to 4 um tall and wider devices are split over two columns.
+# The second pmos of tmob stands beyond the auto-zero drive, in a column
+# that had held a delay pair of the input gate drive.
 set column -25.5
 set column_pitch 1.5
 foreach {gate nmos pmos} {
@@ -399,19 +399,19 @@ foreach {gate nmos pmos} {
     dn      {dnb vss 0.42}      {dnb vdd 0.84}
     dp      {doneb vss 1.5}     {dx vdd 2.5}
     dn      {vss doneb 1.5}     {dx doneb 2.5}
-    doneb   {done vss 1.5}      {done vdd 3}
+    doneb   {done vss 0.42}     {done vdd 0.84}
     sn      {vss dn 1.5}        {vdd dn 3}
-    done    {trackb vss 1.5}    {trackb tkx 2}
-    tmo     {vss trackb 1.5}    {tkx vdd 2}
-    trackb  {track vss 2}       {track vdd 4}
+    doneb   {track tkx 2}       {track vdd 4}
+    doneb   {}                  {vdd track 4}
+    tmob    {tkx vss 2}         {track vdd 4}
     az      {azb azx 2}         {azb vdd 3}
     track   {azx vss 2}         {vdd azb 3}
-    -       {}                  {}
-    -       {}                  {}
-    smp     {enb enx 1.5}       {enb vdd 2}
-    smp     {enx enb 1.5}       {}
-    track   {enx vss 1.5}       {vdd enb 2}
-    track   {vss enx 1.5}       {}
+    tmob    {}                  {vdd track 4}
+    tmo     {tmob vss 1.5}      {tmob vdd 3}
+    smp     {enb enx 2}         {enb vdd 2}
+    smp     {enx enb 2}         {}
+    track   {enx vss 2}         {vdd enb 2}
+    track   {vss enx 2}         {}
     enb     {en vss 2}          {en vdd 4}
     enb     {}                  {vdd en 4}
 } {
@@ -596,15 +596,15 @@ foreach {chan index net x1 x2} {
     D 0 sx       -4.28  -3.22
     D 0 rx        0.22   1.28
     D 0 doneb     4.28   6.22
-    D 0 trackb   10.28  12.22
+    D 0 tkx      10.72  13.28
     D 0 azx      15.22  16.28
     D 0 enb      20.78  22.72
     D 1 enx      21.22  25.72
 
     E 0 phfb    -25.5  -24.0
     E 0 track   -22.5  -12.0
-    D 1 track   -12.4   13.28
-    E 0 track    13.28  25.5
+    D 1 track   -12.4   10.28
+    E 0 track    10.28  25.5
     E 1 slf     -25.72 -18.0
     E 1 slr     -16.72  -9.0
     E 1 dp       -7.28   4.5
@@ -615,16 +615,15 @@ foreach {chan index net x1 x2} {
     E 2 phrb    -16.5  -15.0
     E 2 s        -4.72   0.0
     E 2 dn        3.0    9.22
-    E 2 trackb   10.28  13.5
     E 2 enb      20.78  28.5
     E 3 dpb      -5.78  -4.5
     E 3 r        -3.0    1.72
-    E 3 doneb     6.22   7.5
     E 3 azb      11.0   14.78
     E 4 sp       -8.3   -7.5
     E 4 dnb       1.5    2.78
-    E 4 done      7.28  10.5
-    E 4 tmo      12.0   12.0
+    E 4 doneb     6.22  12.0
+    E 4 tmob     13.5   19.28
+    E 3 tmo      19.5   19.5
 
     F 0 slf     -25.72 -23.78
     F 0 slfb    -19.72 -17.78
@@ -638,7 +637,7 @@ foreach {chan index net x1 x2} {
     F 1 lrx     -16.28 -11.78
     F 1 s        -4.72  -2.78
     F 1 r        -0.22   1.72
-    F 1 tkx      10.72  11.78
+    F 1 track    10.28  18.22
 } { segment $chan $index $net $x1 $x2 }
 
 # ------------------------------------------------------------
@@ -680,11 +679,11 @@ foreach {net x stops} {
     q        -1.72 {}
     r         1.72 {E 3}
     dnb       2.78 {E 4}
-    doneb     6.22 {E 3}
-    done      7.28 {E 4}
+    doneb     6.22 {E 4}
+    done      7.28 {}
     dn        9.22 {E 2}
-    trackb   10.28 {E 2}
-    track    13.28 {E 0 D 1}
+    track    10.28 {E 0 D 1}
+    tmob     19.28 {E 4}
     azb      14.78 {E 3}
     enb      20.78 {E 2 bus 1 B 3}
     en       26.78 {bus 0}
@@ -728,7 +727,7 @@ foreach {name layer x1 y1 x2 y2} [list \
     az    m2  14.85  [expr {[track_y E 1] - 0.13}] 15.15 [expr {[track_y E 1] + 0.13}] \
     smp   m2  21.45  [expr {[track_y E 1] - 0.13}] 22.05 [expr {[track_y E 1] + 0.13}] \
     lclk  m2  10.9   [expr {[track_y B 8] - 0.13}] 11.8  [expr {[track_y B 8] + 0.13}] \
-    tmo   m2  11.85  [expr {[track_y E 4] - 0.13}] 12.15 [expr {[track_y E 4] + 0.13}] \
+    tmo   m2  19.35  [expr {[track_y E 3] - 0.13}] 19.65 [expr {[track_y E 3] + 0.13}] \
     vbn   m2 -24.4   [expr {[track_y B 9] - 0.13}] -23.45 [expr {[track_y B 9] + 0.13}] \
     q     m3 -1.885  -4.5 -1.555 -3.9 \
     done  m3  7.115  -4.5 7.445  -3.9 \
