@@ -1,7 +1,7 @@
 core comparator decision time after a full-scale sample of the other sign
 
 * ------------------------------------------------------------
-* decision.sp  core comparator 8 decision time at 5 mV
+* decision.sp  core comparator 8 decision and track gating times
 * ------------------------------------------------------------
 
 * Supplies and references

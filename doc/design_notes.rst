@@ -900,3 +900,154 @@ The stretch staircase at 400 MS/s at 20 ps gave 6 bad steps against 7 at
 10 ps step. The converter configuration now lists its project rows with the
 longest benches first (history, sequence, deadline, range decision), so that
 the short runs fill the end of the row phase.
+
+
+36 Faster track gating in the drawn slice
+=========================================
+
+On the extracted slice of commit 9335782 the decision bench took 0.63 ns at
+ss and -40 C (0.67 ns at 125 C) from the rising latch clock at the slice's pin
+to en at half supply (run 2 below). A probe of that run showed where the time
+went after the latch rails: 55 ps in the done detector's NOR,
+100 ps in the done inverter and the track NOR, 108 ps in the track inverter,
+107 ps in the input gate NAND and 78 ps in the en inverter. The aim was at
+most 0.6 ns at ss.
+
+Changes
+-------
+
+- track is now NAND(doneb, tmob), which is done or tmo with two gates
+  fewer. The latch's done detector gives doneb to the slice through a new
+  subcircuit strongarm_latch. The subcircuit strongarm wraps it with the old
+  done inverter, so the range comparator and the phase generator's replica
+  keep the same circuit and port. The slice makes its own done port from
+  doneb with a minimum inverter, since nothing loads that port.
+- The NAND's pull-ups are 8 um on each input, split over two columns, against
+  22 um of gates and 16 fF of drawn wire on track. tmob comes from a local
+  1.5/3 um inverter. doneb sits next to the output in the nmos stack, so a
+  decision does not charge tkx.
+- The input gate NAND's nmos went from 3 to 4 um each.
+
+The ladder select still falls one gate after track and en rises two gates
+after it. The couplings of the preamplifier gates to sp and sn were unchanged
+within 0.001 fF (extracted), so the shields keep their balance.
+
+Design runs
+-----------
+
+These design runs were made on 2026-12-24. "Netlist edit" marks a run on the
+extracted netlist of commit 9335782 with the gating rewired by hand. The
+other runs are extracted from the drawn layout, and the schematic runs are
+named as such. The figures are the decision bench's track_ns and delay_ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Slice
+     - track_ns at ss, -40 C
+     - track_ns at ss, 125 C
+     - delay_ns at ss, -40 / 125 C
+   * - 1
+     - commit 9335782, schematic
+     - 0.376
+     - 0.406
+     - 0.430 / 0.459
+   * - 2
+     - commit 9335782, extracted
+     - 0.632
+     - 0.666
+     - 0.861 / 0.936
+   * - 3
+     - run 2 with track = NAND(doneb, tmob), 4 um pull-ups (netlist edit)
+     - 0.548
+     -
+     - 0.881 / -
+   * - 4
+     - run 3 with 8 um on doneb (netlist edit)
+     - 0.488
+     -
+     - 0.866 / -
+   * - 5
+     - run 4 with 8 um on tmob, 4 um input gate NAND (netlist edit)
+     - 0.470
+     - 0.513
+     - 0.863 / 0.935
+   * - 6
+     - run 5, schematic
+     - 0.288
+     - 0.319
+     - 0.429 / 0.459
+   * - 7
+     - run 5 drawn (commit 5cbfcbe), extracted
+     - 0.487
+     - 0.529
+     - 0.852 / 0.929
+   * - 8
+     - run 7 with 16 um auto-zero switches and a 4 um pull-up on azb,
+       extracted (not kept)
+     - 0.486
+     - 0.528
+     - 0.856 / 0.938
+
+Run 7, the slice kept, gave track_ns of 0.395 ns at tt (27 C) and 0.343 ns
+at ff (125 C), with delay_ns of 0.694 and 0.609 ns. It passes the core slice
+configuration's sign-off (DRC, LVS, the decision row at ss and the planted
+label fault). A doneb pull-up of 4 um in run 3 was
+the largest single loss, so both NAND inputs got 8 um. A 2 um NOR in the
+done detector gained 11 ps more in a netlist edit, but it would also have
+moved the range comparators and the deadline replica, so it was left out.
+
+With doneb held high in the netlist edit of run 5, so that only the
+timeout starts the track phase, tmob to en took 222 ps against 215 ps from
+doneb to en, and tmo to en 270 ps. With 4 um on tmob it took 302 ps.
+
+Order of the edges
+------------------
+
+In run 7 at ss and -40 C the ladder's nmos gate slr fell through 1.2 V
+94 ps before en rose through 1.2 V (120 ps in run 2). On the pmos side the
+input gate enb fell through 0.6 V 87 ps before the ladder's slrb rose
+through it (73 ps in run 2), so for that long both pfets conduct, before
+and after this change.
+
+In the converter
+----------------
+
+The history bench at ss, extracted slice, gave these figures against the CI
+run of commit c82a43a, which had the slice of commit 9335782.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slice
+     - memory_mv
+     - range_shift_mv
+     - gap_ns
+   * - CI run of commit c82a43a
+     - 13.01
+     - 20.40
+     - 0.214
+   * - run 7
+     - 9.70
+     - 13.19
+     - 0.233
+   * - run 8
+     - 9.17
+     - 12.52
+     - 0.225
+
+Both rows stay in signoff/pending.
+
+Wider auto-zero switches
+------------------------
+
+Four 4 um fingers per side fit the pmos row, since they may reach up under
+channel C, where only the tracks of gp and outp drop vias onto them. DRC
+and LVS passed at the same slice height (run 8). They took 0.5 mV off the
+memory, much less than the 2.7 mV of the netlist edit in note 23, because the
+gating change had already lengthened the track phase. The offset bench at tt
+with 30 mismatch samples gave a sigma of 5.26 mV for run 8 against 4.74 mV
+for run 7, on the same draws, with one sample moved by 4.25 mV. The memory
+gained about as much as the offset lost, and the memory row stays missed
+either way, so the 10.8 um switches were kept.
