@@ -1051,3 +1051,58 @@ with 30 mismatch samples gave a sigma of 5.26 mV for run 8 against 4.74 mV
 for run 7, on the same draws, with one sample moved by 4.25 mV. The memory
 gained about as much as the offset lost, and the memory row stays missed
 either way, so the 10.8 um switches were kept.
+
+
+37 A self-timed core latch clock, first design runs
+===================================================
+
+The phase generator on branch cycle (commit 6f07424) fires the core latches
+from a replica of one loaded tap: a trigger latch set when either ladder line
+falls at the far end of the column, or by a backstop three slow stages after
+the deadline, charges 14 string units of res_high_po into 300 fF of
+cap_mim_m3_1, and a detector on that node drives lclk. The range latches
+reset from ck2 to ck6 and hold their decisions through the falling edge, so
+that the select path has no hold latch. The ladder requests are gated with
+the range latch clock, a selection window shuts the line drivers from the
+rising edge to ck6, and the range latch and the deadline replica are wider
+(12 um tail, 6/0.15 um inputs, 3 um reset switches). None of this is in the
+converter's rows yet.
+
+Design runs on 2026-12-24, range path and converter at ss (1.71 V, -40 C)
+with the extracted slice of commit 9335782, times from the rising clk edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - Result
+   * - 1
+     - self-timed latch clock, range latch clock on ck6
+     - the latches reset only when the replica node emptied, so track ended
+       1.9 ns after the edge and held the ladder off its plates until 2.4 ns
+   * - 2
+     - range latches held to ck2 to ck5, requests gated by the range latch
+       clock
+     - the replica's done stayed high through the short reset window and
+       forced the full ladder in every sample
+   * - 3
+     - reset window ck2 to ck6, wider range latch and reset switches, the
+       deadline a rising-edge delay after the replica
+     - range_decision margin -0.23 ns at ss, -0.17 ns at tt and -0.13 ns at
+       ff (limit -0.1 ns); untrimmed thresholds 369 mV at ss and 329 to
+       352 mV at tt and ff
+   * - 4
+     - run 3 in the converter
+     - decided sample: range latch at 1.27 ns, far line at 1.63 ns; the
+       stale deadline of the previous cycle set the backstop before the
+       range latch clock, and the latch clock rose slowly through a NOR
+       driver, firing at 3.17 ns
+
+What is left: a buffer between ck2 and the wide range latch clock NAND,
+which slowed the delay line by 0.19 ns at ck6, an inverter driver for the
+latch clock, the replica's capacitor set for a 1.0 ns window at ss, and then
+the history, range_decision, deadline and trim benches at tt, ss and ff.
+The select path measured 0.36 ns from a decided range latch to the far
+line at ss, against 0.30 ns in the plan's budget from the deadline to the
+far slice's switch gates.

@@ -192,3 +192,59 @@ the cycle and is taken up with it.
        which it fails at every corner in a third of the model bench's time.
      - the CPU table in the verification record; the CI wall time.
 
+   * - F5
+     - The cycle at ss left 0.84 ns from the far slice's select to the core
+       latch, which the falling clock edge fixed, and 0.90 ns of track
+       phase. Both core strings read 8 to 9 mV short at the latch edge, the
+       stored-sample memory was 13 mV and the range threshold moved 20 mV
+       after full-scale jumps.
+     - serious
+     - Open. A self-timed core latch clock from a replica of a loaded tap, a
+       shorter select path and faster track gating in the slice. The slice's
+       gating is drawn (design note 36); the phase generator is in design
+       and not yet in the converter (design note 37).
+     - sample_memory, range_in_converter and ladder_settling at tt, ss and
+       ff, with the deadline case; the history bench's cycle times.
+   * - T1
+     - A ladder window timed by gate delays shrinks at ff while the strings
+       settle at the same speed at every corner, so a tap pair would read 9
+       to 18 mV short there.
+     - serious
+     - The window is timed by a replica of a loaded tap in res_high_po and
+       cap_mim_m3_1 (in design, design note 37).
+     - ladder_settling at tt, ss and ff; error_full at every corner.
+   * - T2
+     - A withdrawal race at the range latch reset could set the full
+       selection beside a held reduced one.
+     - serious
+     - The held selections must be exclusive in every phase of the clock.
+       The benches check it in every sample.
+     - ladder_exclusive (history bench) and range_jump (sequence bench) at
+       tt, ss and ff.
+   * - T3
+     - A sample on a range threshold is selected only after the deadline, so
+       its latch fires later and the next track phase is shorter.
+     - serious
+     - The history bench takes its first sample on the positive range
+       threshold, found by bisection in the same run.
+     - sample_memory, range_in_converter and ladder_settling, deadline case.
+   * - T4
+     - A deadline 0.40 ns after the range latch fires equals the 15 mV
+       decision time of the latch as first budgeted.
+     - serious
+     - A faster range latch and the deadline at least 0.1 ns behind a 15 mV
+       decision (in design, design note 37).
+     - range_decision and range_decision_slow.
+   * - T5
+     - The converter was said not to depend on the clock's duty cycle,
+       while the range latches reset on the falling edge.
+     - minor
+     - The claim is withdrawn; the clock is specified at 50 % duty.
+     - none needed.
+   * - T6
+     - The plan gave the range trim as 6.25 mV a code on W_26, while the
+       circuit uses R_28 at 9.375 mV a code.
+     - minor
+     - None in the circuit; the trim procedure measures each code's
+       threshold rather than predicting it.
+     - trim bench.
