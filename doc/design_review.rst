@@ -211,7 +211,7 @@ the cycle and is taken up with it.
        to 18 mV short there.
      - serious
      - The window is timed by a replica of a loaded tap in res_high_po and
-       cap_mim_m3_1 (in design, design note 37).
+       cap_mim_m3_1 (in design, design note 37; not yet in the converter).
      - ladder_settling at tt, ss and ff; error_full at every corner.
    * - T2
      - A withdrawal race at the range latch reset could set the full
@@ -233,7 +233,7 @@ the cycle and is taken up with it.
        decision time of the latch as first budgeted.
      - serious
      - A faster range latch and the deadline at least 0.1 ns behind a 15 mV
-       decision (in design, design note 37).
+       decision (in design, design note 37; not yet in the converter).
      - range_decision and range_decision_slow.
    * - T5
      - The converter was said not to depend on the clock's duty cycle,
