@@ -18,3 +18,8 @@ def run(deck):
     for name, value in re.findall(rf"(?m)^(\w+) = ({NUMBER})\s*$", output):
         figures[name] = float(value)
     return figures, output
+
+
+def pwl(points):
+    """An ngspice PWL source from (ns, V) points."""
+    return "pwl(" + " ".join(f"{t:.4f}n {v:.6f}" for t, v in points) + ")"

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ngspice_case import run
+from ngspice_case import pwl, run
 
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE = ROOT / "benches" / "deadline_measure.inc"
@@ -24,10 +24,6 @@ CLOSE = 6.4
 # ------------------------------------------------------------
 # Planted waveforms
 # ------------------------------------------------------------
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.4f}n {v:.6f}" for t, v in points) + ")"
-
 
 def step(start, end, supply, rising=True):
     """Low, then high from start to end (ns), or the opposite."""

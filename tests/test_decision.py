@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ngspice_case import run
+from ngspice_case import pwl, run
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "decision.sp"
@@ -21,10 +21,6 @@ RAMP = 0.05
 # ------------------------------------------------------------
 # Planted waveforms
 # ------------------------------------------------------------
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.4f}n {v:.6f}" for t, v in points) + ")"
-
 
 def edges(start, changes):
     """A waveform from start (0 or VDD) that toggles at each time in changes (ns),

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from ngspice_case import run
+from ngspice_case import pwl, run
 
 ROOT = Path(__file__).resolve().parent.parent
 MEASURE = ROOT / "benches" / "history_measure.inc"
@@ -57,10 +57,6 @@ def held(values, change_ns):
         t = edge(k - 1) + change_ns
         points += [(t, values[k - 1]), (t + 0.01, values[k])]
     return points
-
-
-def pwl(points):
-    return "pwl(" + " ".join(f"{t:.4f}n {v:.6f}" for t, v in points) + ")"
 
 
 def square(intervals, active_high=True, width=0.1):
