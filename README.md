@@ -28,8 +28,8 @@ reduced strings never reaches their taps.
 
 ## 2 Results
 
-The figures below come from the clean-clone CI run of commit c82a43a on 2026-12-24 (`signoff run` on both configurations:
-SIGNOFF PASS for core_slice, SIGNOFF OPEN for cuarta_flash, whose only failing items are the two cycle rows in the
+The figures below come from the clean-clone CI run of commit 13935bb on 2026-12-24 (`signoff run` on both configurations:
+SIGNOFF PASS for core_slice, SIGNOFF OPEN for cuarta_flash, whose only failing items are the three cycle rows in the
 pending list; the three planted faults were each caught). Every converter row simulates the drawn core slice's
 extracted netlist (Magic, capacitance only) in all fifteen places, with the schematics of the other blocks; signoff's
 own tables call these rows "schematic" (a pending row starting with "tool:"). The model's parameters come from block
@@ -43,28 +43,30 @@ and the datasheet describes the macro.
 | Staircase reversals | 0 | 0 | tt, ss, ff | extracted slice |
 | Largest code error, reduced range | 1.0 LSB | 0.75 LSB | tt, ss, ff | extracted slice |
 | Largest code error, full range, in reduced LSBs | 1.5 LSB | 1.25 LSB | tt, ss, ff | extracted slice |
-| Power at 250 MS/s, both ladders included | 20 mW | 14.24 mW | tt | extracted slice |
-| Core decision time at 5 mV overdrive | 1.5 ns | 0.94 ns | ss at 1.71 V, 125 C (0.86 ns at -40 C) | extracted slice (both configurations) |
-| Core input-referred offset sigma, untrimmed | 8 mV | 4.33 mV | tt, 30 samples | extracted slice |
+| Power at 250 MS/s, both ladders included | 20 mW | 14.50 mW | tt | extracted slice |
+| Core decision time at 5 mV overdrive | 1.5 ns | 0.93 ns | ss at 1.71 V, 125 C (0.85 ns at -40 C) | extracted slice (both configurations) |
+| Core input-referred offset sigma, untrimmed | 8 mV | 4.74 mV | tt, 30 samples | extracted slice |
 | Range thresholds after trim | 355 to 395 mV | 365.6 to 385.3 mV | tt, ss, ff, 4 samples | extracted slice |
-| SNDR, 0.7 Vpp sine at 124.3 MHz | 22 dB | 23.75 dB | tt, ss, ff, 3 samples | model |
+| SNDR, 0.7 Vpp sine at 124.3 MHz | 22 dB | 23.64 dB | tt, ss, ff, 3 samples | model |
 | Model against transistors, staircase transitions | 0.5 LSB | 0.25 LSB | tt | model and extracted slice |
 | Range decision at 15 mV against the deadline | -0.1 ns | -0.17 ns | tt, ss (-40, 125 C), ff | extracted slice |
 | Wrong ladder selections, input on the range threshold | 0 | 0 | tt, ss, ff, 4 samples | extracted slice |
 | Range-jump sequence, wrong range or code | 0 | 0 | tt, ss, ff | extracted slice |
-| Stored sample memory, input-referred | 6.25 mV | 13.01 mV, missed | ss (7.28 at tt, missed; 5.26 at ff) | extracted slice |
-| Range threshold in the converter against the range path alone | 2 mV | 20.40 mV, missed | ss (2.19 at tt, missed; 1.61 at ff) | extracted slice |
-| Auto-zero switch off to first input gate edge | 0.1 ns | 0.21 ns | ss (0.14 at tt, 0.08 at ff) | extracted slice |
+| Core string tap pairs at the core latch edge | 6.25 mV | 30.37 mV, missed | ss, sample on the range threshold (0.74 at tt, 1.35 at ff) | extracted slice |
+| Samples in which both ladders or neither closed | 0 | 0 | tt, ss, ff | extracted slice |
+| Stored sample memory, input-referred | 6.25 mV | 11.67 mV, missed | ss (3.35 at tt, 3.42 at ff) | extracted slice |
+| Range threshold in the converter against the range path alone | 2 mV | 13.41 mV, missed | ss (7.13 at tt and 12.79 at ff, missed) | extracted slice |
+| Auto-zero switch off to first input gate edge | 0.1 ns | 0.23 ns | ss (0.15 at tt, 0.10 at ff) | extracted slice |
 | Encoder bench failures | 0 | 0 | no analog corner | encoder RTL with the model |
 | Encoder unknown outputs after reset | 0 | 0 | no analog corner | encoder RTL in Icarus |
 | Encoder routing and antenna violations | 0 | 0 | sky130hd flow | routed encoder |
 | Encoder slack, slow corner, 5 % derate, 400 MHz | 0 ns | +0.10 ns | ss_100C_1v60 | routed encoder |
 | Encoder slack, fast corner, 5 % derate | 0 ns | +0.098 ns | ff_n40C_1v95 | routed encoder |
-| SNDR (stretch) | 24 dB | 23.75 dB, missed | tt, ss, ff, 3 samples | model |
-| Staircase at 400 MS/s (stretch) | 0 | 7 steps, missed | tt | extracted slice |
+| SNDR (stretch) | 24 dB | 23.64 dB, missed | tt, ss, ff, 3 samples | model |
+| Staircase at 400 MS/s (stretch) | 0 | 8 steps, missed | tt | extracted slice |
 
-The two cycle rows, sample memory and range threshold in the converter, are left to the redesign of the conversion
-cycle (design notes, sections 23, 24 and 30).
+The three cycle rows, sample memory, range threshold in the converter and ladder settling, are left to the redesign of
+the conversion cycle, whose first design runs are in the design notes, section 37.
 
 ![Staircase at tt](doc/staircase_tt.png)
 
