@@ -72,6 +72,15 @@ x1 a m vdd vss pg_inv wn=0.42 wp=0.84 l={l}
 x2 m y vdd vss pg_inv wn=0.42 wp=0.84 l={l}
 .ends pg_delay
 
+* Delay of the rising edge only: the output falls one gate after the input,
+* so a chain of these clears at once when its input drops.
+.subckt pg_rdelay a y vdd vss l=0.25
+x1 a m1 vdd vss pg_inv wn=0.42 wp=0.84 l={l}
+x2 m1 m2 vdd vss pg_inv wn=0.42 wp=0.84 l={l}
+x3 a m2 yb vdd vss pg_nand2
+x4 yb y vdd vss pg_inv
+.ends pg_rdelay
+
 * Grant passes only when its own side leads the other by a threshold, so a
 * metastable mutex drives neither ladder. The release pull-down discharges the
 * output once its request is withdrawn, since the PMOS stops at a threshold.
@@ -111,12 +120,17 @@ xsmo    smp0  smp   vdd vss pg_inv wn=4.0  wp=8.0
 * The range latches reset from ck2, after the sampling instant, to ck6, and
 * hold their decisions through the falling edge, so the ladder requests
 * last the whole cycle and no hold latch sits in the select path. One wide
-* NAND drives the latch clock, two stages after ck6.
+* NAND drives the latch clock; its inputs come through their own buffers,
+* so that its 16 um of gates do not slow the delay line.
 xrh     ck    ck3   rholdb vdd vss pg_nand2
 xrho    rholdb rhold vdd vss pg_inv wn=1.3  wp=2.6
 xsci    ck6   ck6b  vdd vss pg_inv wn=1.0  wp=2.0
-xrc     ck2   ck6b  rclk   vdd vss pg_nand2 wn=8.0 wp=8.0
-xrcb    rclk  rclkb vdd vss pg_inv wn=1.3  wp=2.6
+xrq1    ck2   ck2n  vdd vss pg_inv wn=0.65 wp=1.3      ; keeps the NAND's load off the delay line
+xrq2    ck2n  ck2r  vdd vss pg_inv wn=2.0  wp=4.0
+xrf1    ck5   ck5n  vdd vss pg_inv wn=1.0  wp=2.0      ; one taper from ck5 stands in for the sixth delay stage
+xrf2    ck5n  ck5t  vdd vss pg_inv wn=2.0  wp=4.0
+xrf3    ck5t  ck6r  vdd vss pg_inv wn=4.0  wp=8.0
+xrc     ck2r  ck6r  rclk   vdd vss pg_nand2 wn=8.0 wp=8.0  ; three latches, 72 um of gates
 
 * selection window, shut from the rising edge to ck6
 xsel    ck    ck6b  select vdd vss pg_nand2 wn=1.0 wp=1.0
@@ -151,8 +165,8 @@ xflr    gr    gf    rgate_b phr0  vdd vss pg_filter wp=8.0
 * ladder select drivers
 * A ladder line follows its grant inside the selection window. The inverted
 * lines, which the slices' gates take, come from the drivers in one stage.
-xpf5    phf0  select phfb vdd vss pg_nand2 wn=8.0 wp=4.0
-xpr5    phr0  select phrb vdd vss pg_nand2 wn=8.0 wp=4.0
+xpf5    phf0  select phfb vdd vss pg_nand2 wn=8.0 wp=6.0
+xpr5    phr0  select phrb vdd vss pg_nand2 wn=8.0 wp=6.0
 xpf2    phfb  phf   vdd vss pg_inv wn=1.3  wp=2.6
 xpr2    phrb  phr   vdd vss pg_inv wn=1.3  wp=2.6
 
@@ -169,13 +183,18 @@ xffo    fullb_n full  vdd vss pg_inv wn=0.65 wp=1.3
 * The backstop is the deadline three slow stages later, so the latches
 * still fire when the mutex never grants; a granted ladder always comes
 * sooner.
-xbk1    deadline bk1 vdd vss pg_delay l=0.25
-xbk2    bk1   bk2   vdd vss pg_delay l=0.25
-xbk3    bk2   bk3   vdd vss pg_delay l=0.25
-xbk4    deadline bk3 bkb vdd vss pg_nand2
+* Each stage delays only the rising edge, so the chain is clear one gate
+* after the deadline drops with the range latch clock, before it can rise
+* again.
+xbk1    deadline bk1 vdd vss pg_rdelay l=0.25
+xbk2    bk1   bk2   vdd vss pg_rdelay l=0.25
+xbk3    bk2   bk3   vdd vss pg_rdelay l=0.25
+xbk4    deadline bk3 rclk bkb vdd vss pg_nand3            ; clear one gate into the reset window
 
-* trigger held to the reset window, from ck2 to ck6
-xtrg    farf  farr  bkb  trig_k trig vdd vss pg_nand4
+* trigger, set by the first far line to fall or by the backstop, cleared in
+* the reset window from ck2 to ck6; the lines are deselected from the rising
+* edge and the backstop clears one gate into the window, so it always clears
+xtrg    farf  farr  bkb  trig_k trig vdd vss pg_nand4 wn=1.0 wp=3.0
 xtrk    trig  rclk  trig_k vdd vss pg_nand2
 xtrb    trig  rclk  trig_b vdd vss pg_nand2 wn=1.3 wp=2.6
 
@@ -194,24 +213,31 @@ xru7    ru7   ru8   vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xru8    ru8   ru9   vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xru9    ru9   ru10  vss sky130_fd_pr__res_high_po w=5.73 l=0.95
 xru10   ru10  ru11  vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xru11   ru11  ru12  vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xru12   ru12  ru13  vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xru13   ru13  ru14  vss sky130_fd_pr__res_high_po w=5.73 l=0.95
-xru14   ru14  rn    vss sky130_fd_pr__res_high_po w=5.73 l=0.95  ; 14 units of 125 ohm
-xrcap   rn    vss   sky130_fd_pr__cap_mim_m3_1 w=12 l=12         ; 300 fF
-xrdis   rn    rclkb vss   vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; empties the replica in the reset window
+xru11   ru11  rn    vss sky130_fd_pr__res_high_po w=5.73 l=0.95  ; 11 units of 125 ohm
+xrcap   rn    vss   sky130_fd_pr__cap_mim_m3_1 w=10 l=10         ; 208 fF
+xrdis   rn    trig_b vss  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58  ; empties the replica from the reset window to the next trigger
 
-* latch clock drivers, reset at once in the reset window
-xdet    rn    lclk0 vdd vss pg_inv wn=0.65 wp=1.3
-xlci    lclk0 lclk1 vdd vss pg_inv wn=0.65 wp=1.3
-xlcb    lclk1 lclkb vdd vss pg_inv wn=1.3  wp=2.6
-xlco    lclkb rclkb lclk vdd vss pg_nor2 wn=5.0 wp=20.0
+* latch clock drivers
+* The latches reset at the sampling instant, as az opens the slices'
+* auto-zero switches, so that they are reset and their track phase over
+* before the selected ladder reaches the far slice. The pulse from ck1 to
+* ck3, the reset window and the trigger hold lclk low in turn until the
+* next trigger.
+xdet    rn    lclk0 vdd vss pg_inv wn=1.0  wp=2.0
+xlci    lclk0 lclk1 vdd vss pg_inv wn=2.0  wp=4.0
+xl3i    ck3   ck3b  vdd vss pg_inv
+xlrs    ck1   ck3b  lrst  vdd vss pg_nand2 wn=0.65 wp=0.65 ; low from ck1 to ck3, light on the delay line
+xlce    trig  rclk  lrst  lcenb vdd vss pg_nand3          ; enable, settled before lclk1 rises
+xlcf    lcenb lcen  vdd vss pg_inv wn=1.3 wp=2.6 l=0.3   ; holds the reset about 0.1 ns behind the sampling instant
+xlcn    lclk1 lcen  lclkn vdd vss pg_nand2 wn=6.0 wp=6.0  ; two stages from the detector to lclk
+xlco    lclkn lclk  vdd vss pg_inv wn=8.0  wp=16.0     ; fifteen latch tails and the column wire
 
 * track timeout about 0.45 ns into the latch phase at ss
-xt1     lclk1 lt1   vdd vss pg_delay l=0.25
+xlcp    lclkn lclkp vdd vss pg_inv
+xt1     lclkp lt1   vdd vss pg_delay l=0.25
 xt2     lt1   lt2   vdd vss pg_delay l=0.25
 xt3     lt2   lt3   vdd vss pg_delay l=0.25
-xtn     lclk1 lt3   tmob  vdd vss pg_nand2
-xto     tmob  tmo   vdd vss pg_inv wn=1.3  wp=2.6
+xtn     lclkp lt3   tmob  vdd vss pg_nand2 wn=1.3 wp=2.0
+xto     tmob  tmo   vdd vss pg_inv wn=4.0  wp=8.0     ; fifteen slices' tmo inverters, 68 um
 
 .ends phase_generator

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------
 
 * Latch with an active-high done, for the range comparator and the replica
-.subckt strongarm inp inn clk dp dn q done vdd vss wtail=6 win=4 lin=0.25 wrst=1
+.subckt strongarm inp inn clk dp dn q done vdd vss wtail=6 win=4 lin=0.25 wrst=3
 xlatch inp inn clk dp dn q doneb vdd vss strongarm_latch wtail={wtail} win={win} lin={lin} wrst={wrst}
 xdon   done doneb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xdop   done doneb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -13,7 +13,7 @@ xdop   done doneb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=
 * The core slice gates its track phase straight from doneb, one NAND later,
 * so the inverter that makes done is left to the user. The defaults are the
 * drawn slice's sizes.
-.subckt strongarm_latch inp inn clk dp dn q doneb vdd vss wtail=6 win=4 lin=0.25 wrst=1
+.subckt strongarm_latch inp inn clk dp dn q doneb vdd vss wtail=6 win=4 lin=0.25 wrst=3
 
 * Latch core
 xtail tail clk  vss  vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 ad={wtail*0.29} as={wtail*0.29} pd={2*wtail+0.58} ps={2*wtail+0.58}  ; 70 mV decided in 0.4 ns at ss
