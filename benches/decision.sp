@@ -34,7 +34,7 @@ ral    ald    a_below  50
 rbl    bld    b_below  50
 vss    vss    0  0
 
-xphase clk a_above a_below b_above b_below az smp rhold rclk lclk tmo phf phfb phr phrb full phfb phrb vdd vss phase_generator
+xphase clk a_above a_below b_above b_below az smp rhold rclk lclk tmo phf phfb phr phrb full vdd vss phase_generator
 xlad   vrefp vrefn vss
 +      g1 g2 g3 g4 g5 g6 g7 g8 g9 g10 g11 g12 g13 g14 g15 g16
 +      g17 g18 g19 g20 g21 g22 g23 g24 g25 g26 g27 g28 g29 g30 g31

@@ -57,7 +57,7 @@ xlada  vrefpa vrefna vss
 +      ra9 ra22 ra28 ladder
 xbiasa vbna vdd vss bias
 xphasa clka aa_above aa_below ba_above ba_below aza smpa rholda rclka lclka tmoa
-+      phfa phfba phra phrba fulla phfba phrba vdd vss phase_generator
++      phfa phfba phra phrba fulla vdd vss phase_generator
 xrnga  vinpa vinna ra9 ra22 ra28 tpa3 tpa2 tpa1 tpa0 aza smpa rholda rclka vbna aa_above aa_below vdd vss range_comparator
 xrngb  vinna vinpa ra9 ra22 ra28 tna3 tna2 tna1 tna0 aza smpa rholda rclka vbna ba_above ba_below vdd vss range_comparator
 caza   aza    0  120f

@@ -29,7 +29,7 @@ xlad   vrefp vrefn vss
 +      w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16
 +      w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 r9 r22 r28 ladder
 xbias  vbn vdd vss bias
-xphase clk a_above a_below b_above b_below az smp rhold rclk lclk tmo phf phfb phr phrb full phfb phrb vdd vss phase_generator
+xphase clk a_above a_below b_above b_below az smp rhold rclk lclk tmo phf phfb phr phrb full vdd vss phase_generator
 xrngp  vinp vinn r9 r22 r28 tp3 tp2 tp1 tp0 az smp rhold rclk vbn a_above a_below vdd vss range_comparator
 xrngn  vinn vinp r9 r22 r28 tn3 tn2 tn1 tn0 az smp rhold rclk vbn b_above b_below vdd vss range_comparator
 

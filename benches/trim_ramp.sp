@@ -33,7 +33,7 @@ xladder vrefp vrefn vss
 + w1 w2 w3 w4 w5 w6 w7 w8 w9 w10 w11 w12 w13 w14 w15 w16
 + w17 w18 w19 w20 w21 w22 w23 w24 w25 w26 w27 w28 w29 w30 w31 r9 r22 r28 ladder
 xbias  vbn vdd vss bias
-xphase clk a_above a_below b_above b_below az smp rhold rclk lclk tmo phf phfb phr phrb full phfb phrb vdd vss phase_generator
+xphase clk a_above a_below b_above b_below az smp rhold rclk lclk tmo phf phfb phr phrb full vdd vss phase_generator
 xa     vinp vinn r9 r22 r28 ta3 ta2 ta1 ta0 az smp rhold rclk vbn a_above a_below vdd vss range_comparator
 xb     vinn vinp r9 r22 r28 tb3 tb2 tb1 tb0 az smp rhold rclk vbn b_above b_below vdd vss range_comparator
 

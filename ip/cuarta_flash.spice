@@ -23,7 +23,7 @@ xbias   vbn vdd vss bias
 * ------------------------------------------------------------
 
 xphase  clk a_above a_below b_above b_below az smp rhold rclk lclk tmo
-+ phf phfb phr phrb full phfb_b phrb_b vdd vss phase_generator
++ phf phfb phr phrb full vdd vss phase_generator
 
 xrangep vinp_b vinn_b r9 r22 r28 trim_pos3 trim_pos2 trim_pos1 trim_pos0
 + az_b smp_b rhold rclk vbn a_above a_below vdd vss range_comparator

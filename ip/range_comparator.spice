@@ -103,5 +103,5 @@ xrln  vdd   outn  vss sky130_fd_pr__res_high_po w=0.69 l=7.55
 xtl   tail  vbn   vss vss sky130_fd_pr__nfet_01v8 w=23.5 l=1 ad=6.82 as=6.82 pd=47.58 ps=47.58  ; 200 uA, 11.75 times the bias diode
 
 * Latch
-xsa   outp  outn  rclk above below saq sadone vdd vss strongarm wtail=12 win=6 lin=0.15 wrst=3  ; 70 mV decided in 0.3 ns at ss
+xsa   outp  outn  rclk above below saq sadone vdd vss strongarm
 .ends range_comparator

@@ -3,32 +3,31 @@
 * ------------------------------------------------------------
 
 * Latch with an active-high done, for the range comparator and the replica
-.subckt strongarm inp inn clk dp dn q done vdd vss wtail=6 win=4 lin=0.25 wrst=3
-xlatch inp inn clk dp dn q doneb vdd vss strongarm_latch wtail={wtail} win={win} lin={lin} wrst={wrst}
+.subckt strongarm inp inn clk dp dn q done vdd vss
+xlatch inp inn clk dp dn q doneb vdd vss strongarm_latch
 xdon   done doneb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xdop   done doneb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends strongarm
 
 * Latch with the done detector's own active-low output
 * The core slice gates its track phase straight from doneb, one NAND later,
-* so the inverter that makes done is left to the user. The defaults are the
-* drawn slice's sizes.
-.subckt strongarm_latch inp inn clk dp dn q doneb vdd vss wtail=6 win=4 lin=0.25 wrst=3
+* so the inverter that makes done is left to the user.
+.subckt strongarm_latch inp inn clk dp dn q doneb vdd vss
 
 * Latch core
-xtail tail clk  vss  vss sky130_fd_pr__nfet_01v8 w={wtail} l=0.15 ad={wtail*0.29} as={wtail*0.29} pd={2*wtail+0.58} ps={2*wtail+0.58}  ; 70 mV decided in 0.4 ns at ss
-xinp  dip  inp  tail vss sky130_fd_pr__nfet_01v8 w={win} l={lin} ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58}    ; area for offset, preamp pole stays near 45 ps
-xinn  din  inn  tail vss sky130_fd_pr__nfet_01v8 w={win} l={lin} ad={win*0.29} as={win*0.29} pd={2*win+0.58} ps={2*win+0.58}    ; area for offset, preamp pole stays near 45 ps
+xtail tail clk  vss  vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58  ; 70 mV decided in 0.4 ns at ss
+xinp  dip  inp  tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; area for offset, preamp pole stays near 45 ps
+xinn  din  inn  tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58    ; area for offset, preamp pole stays near 45 ps
 xnp   sp   sn   dip  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnn   sn   sp   din  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpp   sp   sn   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xpn   sn   sp   vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Reset
-xrsp  sp   clk  vdd  vdd sky130_fd_pr__pfet_01v8 w={wrst} l=0.15 ad={wrst*0.29} as={wrst*0.29} pd={2*wrst+0.58} ps={2*wrst+0.58}
-xrsn  sn   clk  vdd  vdd sky130_fd_pr__pfet_01v8 w={wrst} l=0.15 ad={wrst*0.29} as={wrst*0.29} pd={2*wrst+0.58} ps={2*wrst+0.58}
-xrdp  dip  clk  vdd  vdd sky130_fd_pr__pfet_01v8 w={wrst} l=0.15 ad={wrst*0.29} as={wrst*0.29} pd={2*wrst+0.58} ps={2*wrst+0.58}
-xrdn  din  clk  vdd  vdd sky130_fd_pr__pfet_01v8 w={wrst} l=0.15 ad={wrst*0.29} as={wrst*0.29} pd={2*wrst+0.58} ps={2*wrst+0.58}
+xrsp  sp   clk  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrsn  sn   clk  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdp  dip  clk  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdn  din  clk  vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Dual-rail outputs
 * Each rail carries about 6 fF of wire in the drawn slice; it rises on

@@ -337,8 +337,8 @@ foreach side {-1 1} {
 mirrored nfet_01v8      2    0.15 1 -8.8  n {sp dip}                          sn
 mirrored nfet_01v8      1.5  0.15 1 -10.8 n {satail vss}                      lclk
 mirrored pfet_01v8      2    0.15 1 -7.4  p {sp vdd}                          sn
-mirrored pfet_01v8      3    0.15 1 -8.4  p {sp vdd}                          lclk
-mirrored pfet_01v8      3    0.15 1 -10.8 p {dip vdd}                         lclk
+mirrored pfet_01v8      1    0.15 1 -8.4  p {sp vdd}                          lclk
+mirrored pfet_01v8      1    0.15 1 -10.8 p {dip vdd}                         lclk
 mirrored nfet_01v8      1.5  0.15 1 -11.8 n {satail vss}                      lclk
 
 # Preamplifier tail, auto-zero switches
