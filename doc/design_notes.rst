@@ -1106,3 +1106,215 @@ the history, range_decision, deadline and trim benches at tt, ss and ff.
 The select path measured 0.36 ns from a decided range latch to the far
 line at ss, against 0.30 ns in the plan's budget from the deadline to the
 far slice's switch gates.
+
+
+38 The self-timed core latch clock in the converter
+====================================================
+
+Branch cycle completes the phase generator of note 37 and widens the slice
+latch's reset switches. It was merged in commit 304fd63 and the merge was
+reverted in commit db19ce7 after the CI run below, so the converter's
+circuits are again those of commit 13935bb; the work stays on branch cycle
+(a later merge has to revert the revert first). Every run below was
+made on 2026-12-24 with the extracted slice in all fifteen places, at ss
+(1.71 V, -40 C) unless a corner is named. The probe runs are plain decks
+of seven samples (0, 0, -787.5, +380, -787.5, +375 and +725 mV) run with
+`signoff sim`; they read the far ends of the select lines and of lclk and
+slice 4's auto-zero and input gate drive. Their errors are the tap pair
+errors of both core strings at the far lclk edge against the measured pin
+span, as in the history bench.
+
+Changes
+-------
+
+- The range latch clock NAND takes ck2 and a taper off ck5 through buffers
+  of its own, so that its 16 um of gates no longer slow the delay line:
+  the range latch clock rose at 0.92 ns instead of 1.14 ns after the edge.
+- The backstop's three delay stages delay only the rising edge and its NAND
+  takes the range latch clock, so a stale deadline clears within a gate.
+- The trigger is cleared in the reset window and the replica node is
+  emptied whenever the trigger is clear, not only in the window.
+- lclk is NAND(lclk1, enable) and an inverter, 8/16 um; the enable is
+  trigger, range latch clock and a reset pulse from ck1 to ck3, through a
+  long-channel inverter that holds the latch reset about 0.1 ns behind the
+  slices' sampling instant. The track timeout starts from the same edge.
+- The replica is 11 units of 125 ohm into 208 fF.
+- The ladder line drivers' pull-ups went from 4 to 6 um.
+- The slice latch's four reset switches went from 1 to 3 um, drawn. The
+  core slice sign-off passed (DRC, LVS, the decision row and the label
+  fault). decision bench delay_ns at ss -40 / 125 C: 0.852 / 0.929 ns
+  with 1 um (CI run of commit 13935bb), 0.796 / 0.897 with 2 um and
+  0.777 / 0.870 with 3 um; track_ns 0.489 / 0.536 ns with 3 um.
+
+Design runs
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Change
+     - Window, track phase (ns)
+     - Worst tap error (mV)
+     - Found
+   * - c1
+     - buffered range latch clock, rising-edge backstop, lclk as
+       NAND(lclk1, rclk) and an inverter, 11 units into 300 fF
+     - 1.18, not read
+     - -21.7
+     - the slices' track phase ended only at the falling clock edge, so
+       the ladder reached the plates 2.0 ns after the edge: the replica
+       node, and with it lclk1 and tmo, emptied only in the short reset
+       window
+   * - c2
+     - replica emptied whenever the trigger is clear, lclk ended by the
+       trigger
+     - 1.36, 1.27 to 1.35
+     - -56.2
+     - lclk fell 1.2 ns after the edge; the slice latch then took 0.7 ns to
+       reset with its 1 um switches, so the ladder still closed 2.0 ns
+       after the edge
+   * - c3
+     - lclk ended by the range latch clock, tmo driver 4/8 um
+     - 1.39, 1.24 to 1.32
+     - -7.9
+     - the latches reset from 0.88 ns
+   * - c5
+     - reset pulse from ck1 to ck3, 208 fF
+     - 1.22, 1.38 to 1.46
+     - -6.0
+     - lclk fell 0.01 ns after slice 4's auto-zero switches opened, too
+       close: the latch's reset kick reaches outp and the auto-zero loop
+   * - c8
+     - reset pulse after the auto-zero buffer, 250 fF
+     - 1.35, 1.22 to 1.34
+     - -5.7
+     - lclk fell 0.12 ns after the auto-zero opening; trigger to lclk
+       took 1.2 ns, 0.59 ns of it gates after the replica's crossing
+   * - c9
+     - two-stage detector path, reset pulse from ck1, 208 fF
+     - 1.15, 1.48 to 1.55
+     - -8.0
+     - lclk fell with the auto-zero opening again
+   * - c10
+     - run c9 with 2 um latch reset switches
+     - 1.20, 1.42 to 1.49
+     - -5.0
+     - the slice latch reset 0.1 ns sooner
+   * - c12
+     - 3 um reset switches, long-channel enable inverter
+     - 1.22, 1.37 to 1.45
+     - -4.6
+     - lclk fell 0.10 ns after the auto-zero opening; at ff the trigger
+       of sample 3 stayed at 0.97 V, because the backstop cleared only
+       after the short reset window there
+   * - c13
+     - backstop NAND takes the range latch clock, 6 um line pull-ups
+       (merged)
+     - 1.22 to 1.24, 1.34 to 1.42
+     - -4.4
+     - at ff window 0.76 ns, track phase 1.99 ns, error -2.2 mV; at tt
+       (run c12) 0.91 to 0.92 ns, 1.97 to 1.98 ns, -3.9 mV
+
+The window here runs from the far select line at half supply to the far
+lclk edge. The history bench reads the select at the far slice's switch
+gates instead, and those close later, as below.
+
+range_decision with run c12's phase generator: -0.275 ns at ss, -0.211 ns
+at tt and -0.175 ns at ff (limit -0.1 ns, design runs).
+
+The history bench at ss
+-----------------------
+
+The history bench at ss on run c12 (design run, extracted slice) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Deadline case
+     - Full range
+     - Reduced range
+   * - select at the far switch gates, latch clock (ns)
+     - 2.08, 2.99
+     - 1.83, 2.67
+     - 1.84, 2.68
+   * - ladder window, track phase (ns)
+     - 0.91, 1.06
+     - 0.84, 1.37
+     - 0.85, 1.34
+   * - ladder error (mV)
+     - 2.89
+     - 3.03
+     - 4.89
+   * - memory (mV)
+     - 16.00
+     - 6.90 (+)
+     - 5.23 (-)
+   * - range shift (mV)
+     - 24.77
+     - 6.43 / 7.24
+     - 1.46 / 3.01
+
+ladder_settling is met there (4.89 mV against 6.25 mV), ladder_exclusive
+too (0 overlaps), and the bottom-plate gap is 0.235 ns. sample_memory and
+range_in_converter are missed, worse than in the CI run of commit 13935bb
+in the deadline case (11.67 and 13.41 mV there) and better away from it.
+
+Causes found
+------------
+
+- The select line reaches the far slice at about 1.47 ns, but the slice's
+  ladder switches close only after its latch has reset and its track
+  phase ended, at 1.83 ns: the latch may reset only after the sampling
+  instant, the reset takes 0.6 ns and the select NOR's two series pfets
+  another 0.2 ns. So 1.21 ns of the 4 ns period pass from the sampling
+  instant to the ladder on the plates, and the ladder window and the
+  track phase share the remaining 2.21 ns less the 0.58 ns from the latch
+  clock to the track start. The issue's 1.0 ns and 1.25 ns need 2.25 ns.
+  Gating the slice's ladder switches with track and smp instead of track
+  alone would let them close on the select line, about 0.35 ns sooner;
+  that is a change of the drawn slice's logic strip, not made here.
+- In the deadline case the history bench's bisection finds the input at
+  which the range latch resolves as the deadline forces the full request,
+  so the two requests reach the mutex together and it takes 0.25 ns longer
+  to grant. The core latch clock follows the late line, and the track
+  phase shrinks to 1.06 ns.
+
+The CI run of commit 304fd63
+----------------------------
+
+A clean-clone `bash .ci/run` of commit 304fd63 (2026-12-24, 18:11 to 19:01
+UTC, 50 minutes, exit code 1) ended in SIGNOFF PASS for core_slice (with the
+3 um reset switches) and SIGNOFF FAIL for cuarta_flash, 15 of 26 rows met:
+
+- function and function_typical: 2 bad steps at tt, the inputs -362.5,
+  -337.5, +337.5 and +362.5 mV converted in full range, inside the range
+  thresholds.
+- range_threshold_positive and _negative: 408.25 and 412.25 mV at ff
+  sample 1 after trim (limit 355 to 395 mV); the untrimmed offset there
+  read 37.25 mV, beyond the trim's reach.
+- deadline: 1 wrong selection in 9 of 24 runs, at tt sample 1 among them;
+  so the planted deadline fault could catch nothing and failed as well.
+- sndr and model_agreement gave no value: the model's parameter runs look
+  for the core latch clock in the second half of the period
+  (tools/model_parameters.py), and it now fires before it at tt and ff.
+- The history bench at tt was killed by the kernel for lack of memory
+  (2.4 GB of ngspice while the other long benches ran), so the cycle rows
+  had no tt value.
+- History at ss: memory 12.38 mV, range shift 26.17 mV, ladder error
+  4.76 mV, 0 overlaps; ladder window 0.91 / 0.86 / 0.86 ns and track
+  phase 1.04 / 1.34 / 1.32 ns in the deadline, full and reduced cases.
+- History at ff: memory 2.85 mV, range shift 66.59 mV, ladder error
+  2.15 mV; ladder window 0.55 / 0.47 / 0.48 ns, track phase 2.00 ns.
+- staircase at tt: power 15.15 mW (14.50 mW in the CI run of commit
+  13935bb).
+
+So the self-timed clock met ladder_settling at ss and ff, but the earlier
+range latch clock (0.97 ns after the edge at ss, against 1.06 ns) left the
+range comparators' preamplifiers less time, which moved the thresholds at
+ff and left decisions near the thresholds to the deadline at tt, and the
+range shift at ff grew to 66.6 mV, not yet examined. What is left before
+the branch can return: the range latch clock back on ck6 or the trim range
+widened, the range shift at ff traced, the model's latch window measured
+from the edge, and the history bench's memory at tt.
