@@ -201,8 +201,9 @@ the cycle and is taken up with it.
      - serious
      - Open. A self-timed core latch clock from a replica of a loaded tap, a
        shorter select path and faster track gating in the slice. The slice's
-       gating is drawn (design note 36); the phase generator is in design
-       and not yet in the converter (design note 37).
+       gating is drawn (design note 36); the phase generator was merged and
+       reverted after its CI run, and stays on branch cycle (design notes 37
+       and 38).
      - sample_memory, range_in_converter and ladder_settling at tt, ss and
        ff, with the deadline case; the history bench's cycle times.
    * - T1
@@ -211,7 +212,8 @@ the cycle and is taken up with it.
        to 18 mV short there.
      - serious
      - The window is timed by a replica of a loaded tap in res_high_po and
-       cap_mim_m3_1 (in design, design note 37; not yet in the converter).
+       cap_mim_m3_1 (branch cycle, design notes 37 and 38; merged and
+       reverted, not in the converter).
      - ladder_settling at tt, ss and ff; error_full at every corner.
    * - T2
      - A withdrawal race at the range latch reset could set the full
@@ -233,7 +235,8 @@ the cycle and is taken up with it.
        decision time of the latch as first budgeted.
      - serious
      - A faster range latch and the deadline at least 0.1 ns behind a 15 mV
-       decision (in design, design note 37; not yet in the converter).
+       decision (branch cycle, design notes 37 and 38; merged and reverted,
+       not in the converter).
      - range_decision and range_decision_slow.
    * - T5
      - The converter was said not to depend on the clock's duty cycle,
