@@ -105,13 +105,69 @@ The encoder has the ports in the table below.
 
 The sample is taken when the auto-zero switches of the slices open, one delay
 stage after the rising edge of clk (0.50 ns at tt, extracted slice, model
-bench of the CI run of commit c82a43a). The range comparators sample at the
-same instant and their latches fire eight delay stages after the edge. The phase generator
-then connects the selected ladder to the core plates, or the full ladder when
-no range decision is ready by the deadline, which a replica latch fired with
-the range latches sets. The core latches fire two delay stages after the
-falling edge and resolve during the next track phase. Each slice starts to
-track the input when its own latch has decided, or at a timeout.
+bench of the CI run of commit 65e98bd). The range comparators sample at the
+same instant and their latches fire eight delay stages after the edge. The
+phase generator then connects the selected ladder to the core plates, or the
+full ladder when no range decision is ready by the deadline, which a replica
+latch fired with the range latches sets. The core latches fire two delay
+stages after the falling edge and resolve during the next track phase. Each
+slice starts to track the input when its own latch has decided, or at a
+timeout.
+
+The table below gives the cycle's events from the rising clock edge at
+250 MS/s, as the history bench measured them at slice 4 and the far slice in
+the CI run of commit 65e98bd (extracted slice): for its sample on the positive
+range threshold, found by bisection, whose selection waits for the deadline,
+and for a full-range and a reduced-range sample away from the thresholds.
+The ladder window runs from the select at the far slice's switch gates to the
+core latch clock, and the track phase from the slice's track start to the
+next sampling instant. The self-timed core latch clock of design notes 37 and
+38 is not in this circuit; at ss the ladder window and the track phase are
+short of the 1.0 and 1.25 ns that the cycle's redesign aims at.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event (ns from the rising edge)
+     - tt, threshold / full / reduced
+     - ss, threshold / full / reduced
+     - ff, threshold / full / reduced
+   * - Sampling instant
+     - 0.52 / 0.52 / 0.51
+     - 0.61 / 0.61 / 0.61
+     - 0.48 / 0.48 / 0.48
+   * - Range latch clock
+     - 0.80 / 0.79 / 0.79
+     - 1.06 / 1.06 / 1.06
+     - 0.65 / 0.65 / 0.65
+   * - Deadline
+     - 1.16 / 1.14 / 1.15
+     - 1.52 / 1.51 / 1.51
+     - 0.96 / 0.95 / 0.95
+   * - Select at the far slice's switch gates
+     - 1.78 / 1.58 / 1.58
+     - 2.37 / 2.08 / 2.08
+     - 1.48 / 1.35 / 1.35
+   * - Core latch clock
+     - 2.62 / 2.62 / 2.62
+     - 2.80 / 2.80 / 2.80
+     - 2.54 / 2.54 / 2.54
+   * - Track start
+     - 3.07 / 3.07 / 3.09
+     - 3.38 / 3.38 / 3.40
+     - 2.91 / 2.91 / 2.93
+   * - Next sampling instant
+     - 4.52 / 4.52 / 4.51
+     - 4.61 / 4.61 / 4.61
+     - 4.48 / 4.48 / 4.48
+   * - Ladder window
+     - 0.84 / 1.04 / 1.04
+     - 0.42 / 0.72 / 0.71
+     - 1.06 / 1.19 / 1.19
+   * - Track phase
+     - 1.45 / 1.44 / 1.43
+     - 1.23 / 1.22 / 1.21
+     - 1.57 / 1.57 / 1.54
 
 The encoder registers therm and full at the rising edge after the sample,
 registers the merge terms of its two sorted halves at the next edge, the
@@ -121,7 +177,7 @@ therefore available on code after edge n + 4, a latency of four clock
 cycles from the sampling instant.
 
 The timing figures in the table below come from the transistor benches with
-the extracted slice, in the CI run of commit c82a43a.
+the extracted slice, in the CI run of commit 65e98bd.
 
 .. list-table::
    :header-rows: 1
@@ -143,11 +199,11 @@ the extracted slice, in the CI run of commit c82a43a.
      - tt
      - model bench, schematic range comparator, CI run
    * - Core latch decision at 5 mV overdrive
-     - 0.94 ns
+     - 0.93 ns
      - ss, 1.71 V, 125 C
      - decision bench, extracted slice, core_slice configuration
    * - Auto-zero off to first input switch off
-     - 0.21 ns
+     - 0.23 ns
      - ss
      - history bench, extracted slice, CI run
 
@@ -194,17 +250,21 @@ the latch undecided has not been measured.
 The three strings between vrefp and vrefn (full 1 kohm, reduced 1 kohm, range
 4 kohm) draw 1.78 mA at tt (1.60 mA at ss, 1.99 mA at ff), so a 5 ohm
 reference source at each pin leaves a span of 0.782 V at tt (0.784 V at ss,
-0.780 V at ff; staircase bench, CI run of commit c82a43a). The thresholds are
+0.780 V at ff; staircase bench, CI run of commit 65e98bd; the currents are from
+the CI run of commit c82a43a, on the same strings). The thresholds are
 ratiometric to that span. At the core latch edge the worst tap pair of either
-core string is 0.73 mV from its share of that span at tt, 10.75 mV at ss and
-0.22 mV at ff (history bench), because at ss the strings have about 0.84 ns to
-recover from the plates' charge.
+core string is 0.74 mV from its share of that span at tt, 30.37 mV at ss and
+1.35 mV at ff (history bench, CI run of commit 65e98bd); at ss that is the sample
+on the range threshold, whose ladder window is 0.42 ns, and away from the
+thresholds it is 6.41 mV on the full string and 8.20 mV on the reduced one,
+with a window of 0.72 ns. The row ladder_settling is missed at ss.
 
 The input pins see the plates of the thirty core and range capacitors switch
 between the input and the ladders every clock. Driven through 50 ohm at each
 pin, the pin voltage departs from the source by up to the figures in the
 table below while the input is held at full scale (history bench,
-pin_kick_mv, CI run of commit c82a43a). The driver must settle such kicks
+pin_kick_mv, CI run of commit 65e98bd; the bench's first sample is now the one
+on the range threshold, so these differ from the figures of earlier runs). The driver must settle such kicks
 within the track phase.
 
 .. list-table::
@@ -213,11 +273,11 @@ within the track phase.
    * - Corner
      - Largest pin excursion from the source (mV)
    * - tt
-     - 108
+     - 137
    * - ss
-     - 94
+     - 125
    * - ff
-     - 131
+     - 157
 
 6 Electrical characteristics
 ============================
@@ -253,7 +313,7 @@ signoff/pending with their causes.
      - transistors
    * - Core offset sigma, untrimmed
      - 8 mV
-     - 4.33 mV
+     - 4.74 mV
      - tt, 30 samples
      - transistors
    * - Range thresholds after trim
@@ -263,7 +323,7 @@ signoff/pending with their causes.
      - transistors
    * - SNDR, 0.7 Vpp at 124.3 MHz
      - 22 dB
-     - 23.75 to 24.06 dB
+     - 23.64 to 24.17 dB
      - tt, ss, ff, 3 samples
      - model, parameters from the extracted slice
    * - Model against transistors, staircase transitions
@@ -273,12 +333,12 @@ signoff/pending with their causes.
      - model and transistors
    * - Stored sample memory, input-referred
      - 6.25 mV
-     - 7.28 mV at tt, 13.01 mV at ss (missed), 5.26 mV at ff
+     - 3.35 mV at tt, 11.67 mV at ss (missed), 3.42 mV at ff
      - tt, ss, ff
      - transistors
    * - Power at 250 MS/s, both ladders included
      - 20 mW
-     - 14.24 mW
+     - 14.50 mW
      - tt
      - transistors
    * - Reference span at the pins, 5 ohm sources
@@ -305,7 +365,7 @@ switches, plate charging and the phase generator).
      - Method
    * - Ladders, from vrefp and vrefn
      - 1.39
-     - 1.78 mA through a 0.782 V span, staircase bench
+     - 1.78 mA through a 0.782 V span, staircase bench (current from the CI run of commit c82a43a)
    * - Core preamplifier tails, 15 slices
      - 5.5
      - design currents, not simulated alone
@@ -313,11 +373,11 @@ switches, plate charging and the phase generator).
      - 0.75
      - design currents, not simulated alone
    * - Latches, switches, phase generator
-     - 6.6
+     - 6.9
      - total less the rows above
    * - Total
-     - 14.24
-     - staircase bench, CI run of commit c82a43a
+     - 14.50
+     - staircase bench, CI run of commit 65e98bd
 
 8 Noise
 =======
@@ -328,7 +388,7 @@ slice in its compare phase (full ladder on the plates, auto-zero switches
 open) and runs .noise from 10 MHz to 100 GHz on the preamplifier's
 differential output, divides it by the preamplifier's gain, and adds the kT/C
 of both sampling capacitors. The result is 0.72 mV input-referred at tt (model
-bench, extracted slice, CI run of commit c82a43a), well below the 50 mV reduced LSB. The
+bench, extracted slice, CI run of commit 65e98bd), well below the 50 mV reduced LSB. The
 StrongARM's own noise is not included. The model adds this sigma as a seeded
 Gaussian to every comparison.
 

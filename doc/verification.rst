@@ -9,22 +9,26 @@ The figures below were simulated in ngspice 45 with the sky130A models through
 ``signoff``. Each row names its run and whether it comes from the schematic
 netlists, the extracted core slice or the model. These kinds of run made them:
 
-* CI run: ``bash .ci/run`` in a clean clone of commit c82a43a with ``../shared``
+* CI run: ``bash .ci/run`` in a clean clone of commit 65e98bd with ``../shared``
   beside it (read-only) and an empty HOME, on 2026-12-24, which ran ``signoff
   run`` whole on both configurations: SIGNOFF PASS for core_slice and SIGNOFF
-  OPEN for cuarta_flash, whose only failing items are the two cycle rows on
-  the pending list (sample_memory and range_in_converter); the three planted
-  faults were each caught. It took 39.5 minutes from the clone's first command
-  to the last line on 8 cores, with no other run on the machine. Every
-  converter bench and the model's block runs simulated the drawn slice's
-  extracted netlist (Magic, capacitance only) in all fifteen places, as
-  build/signoff/cuarta_flash/netlists/core_slice.spice shows; signoff's own
-  table calls those rows "schematic" (pending row tool_extracted_label).
-* Earlier CI runs: commit fb02d68 (the same circuits, 55 minutes, before the
-  time cuts of design notes, section 35), commit 8043a78 (the 4 kohm reduced
-  string and the two-stage encoder), commit dee9098 (the first with the
-  extracted slice) and commit 46e5e6f (the schematic slice), cited where a
-  figure comes from them.
+  OPEN for cuarta_flash, whose only failing items are the three cycle rows on
+  the pending list (sample_memory, range_in_converter and ladder_settling);
+  the three planted faults were each caught. It took 51.3 minutes from the
+  clone's first command to the last line on 8 cores, with no other run on the
+  machine. Every converter bench and the model's block runs simulated the
+  drawn slice's extracted netlist (Magic, capacitance only) in all fifteen
+  places, as build/signoff/cuarta_flash/netlists/core_slice.spice shows;
+  signoff's own table calls those rows "schematic" (pending row
+  tool_extracted_label). Its circuits are those of commit 13935bb, whose CI
+  run gave the same figures for every row.
+* Earlier CI runs: commit 304fd63 (the self-timed core latch clock, SIGNOFF
+  FAIL, reverted; design notes, section 38), commit c82a43a (the slice
+  before its faster track gating, 39.5 minutes), commit fb02d68 (55 minutes,
+  before the time cuts of design notes, section 35), commit 8043a78 (the
+  4 kohm reduced string and the two-stage encoder), commit dee9098 (the first
+  with the extracted slice) and commit 46e5e6f (the schematic slice), cited
+  where a figure comes from them.
 * Design runs: ``signoff sim signoff/cuarta_flash.toml BENCH --corner C`` on
   2026-12-23 and 2026-12-24. Sections 3 and 4 come from design runs on the
   schematic of commit b544a99, before the slice was drawn and resized; the
@@ -36,10 +40,10 @@ netlists, the extracted core slice or the model. These kinds of run made them:
 =========
 
 The table gives each row with its worst figure over the corners and samples
-that the row names, from the CI run of commit c82a43a. The transistor rows use
+that the row names, from the CI run of commit 65e98bd. The transistor rows use
 the extracted slice, and the sndr rows use the model with parameters from the
-extracted slice. The two misses stand in signoff/pending with their causes and
-are left to the cycle's redesign.
+extracted slice. The three misses stand in signoff/pending with their causes
+and are left to the cycle's redesign (design notes, sections 37 and 38).
 
 .. list-table::
    :header-rows: 1
@@ -70,15 +74,15 @@ are left to the cycle's redesign.
      - tt, ss, ff
    * - power
      - 20 mW
-     - 14.24 mW
-     - tt (11.79 at ss, 17.74 at ff, printed)
+     - 14.50 mW
+     - tt (11.99 at ss, 18.25 at ff, printed)
    * - decision_time, both configurations
      - 1.5 ns
-     - 0.936 ns
-     - ss, 125 C (0.861 ns at -40 C)
+     - 0.929 ns
+     - ss, 125 C (0.852 ns at -40 C)
    * - offset_sigma
      - 8 mV
-     - 4.33 mV
+     - 4.74 mV
      - tt, 30 samples
    * - range_threshold_positive
      - 355 to 395 mV
@@ -90,8 +94,8 @@ are left to the cycle's redesign.
      - tt, ss, ff, 4 samples each
    * - sndr (model)
      - 22 dB
-     - 23.75
-     - ss sample 1 (23.81 at tt, 23.96 at ff)
+     - 23.64
+     - ff sample 2 (9 runs from 23.64 to 24.17)
    * - model_agreement
      - 0.5 LSB
      - 0.25
@@ -114,16 +118,24 @@ are left to the cycle's redesign.
      - tt, ss, ff
    * - sample_memory
      - 6.25 mV
-     - 13.01 mV, missed
-     - ss (7.28 at tt, missed; 5.26 at ff)
+     - 11.67 mV, missed
+     - ss (3.35 at tt, 3.42 at ff)
    * - range_in_converter
      - 2 mV
-     - 20.40 mV, missed
-     - ss (2.19 at tt, missed; 1.61 at ff)
+     - 13.41 mV, missed
+     - ss (7.13 at tt and 12.79 at ff, missed)
+   * - ladder_settling
+     - 6.25 mV
+     - 30.37 mV, missed
+     - ss, sample on the range threshold (0.74 at tt, 1.35 at ff)
+   * - ladder_exclusive
+     - 0 samples
+     - 0
+     - tt, ss, ff
    * - bottom_plate_gap
      - 0.1 ns
-     - 0.214 ns
-     - ss (0.136 at tt, 0.085 at ff, printed only)
+     - 0.233 ns
+     - ss (0.152 at tt, 0.102 at ff, printed only)
    * - logic_bench
      - 0 failures
      - 0
@@ -146,20 +158,21 @@ are left to the cycle's redesign.
      - ff_n40C_1v95, 5 % derate
    * - sndr_stretch (model)
      - 24 dB
-     - 23.75, missed
-     - 5 of 9 runs below 24 dB (tt, ss and ff)
+     - 23.64, missed
+     - 4 of 9 runs below 24 dB (tt, ss and ff)
    * - convert_400 (stretch)
      - 0 steps
-     - 7 steps
+     - 8 steps
      - tt
 
 The staircase bench printed a pin span vrefp - vrefn of 0.782 V at tt,
-0.784 V at ss and 0.780 V at ff, with 1.78, 1.60 and 1.99 mA into vrefp.
-The history bench printed the worst tap pair error of both core strings at
-the core latch edge against that span: 0.73 mV at tt, 10.75 mV at ss (9.07 mV
-on the full string) and 0.22 mV at ff. The offset sigma was 3.63 mV in the CI
-run of commit 8043a78, before the reduced string became 1 kohm and the encoder
-got its third stage; why it moved to 4.33 mV was not examined.
+0.784 V at ss and 0.780 V at ff. The history bench printed the worst tap pair
+error of both core strings at the core latch edge against that span, now
+with its sample on the range threshold among the cases: 0.74 mV at tt,
+30.37 mV at ss (6.41 mV full and 8.20 mV reduced away from the thresholds)
+and 1.35 mV at ff; the cycle times behind them are in the datasheet's timing
+section. The offset sigma was 4.33 mV in the CI run of commit c82a43a and
+4.74 mV since the slice's faster track gating (design notes, section 36).
 
 3 Review repairs
 ================
@@ -322,7 +335,7 @@ transistor staircases of 64 steps from -787.5 and -775 mV, each in two
 halves, which together resolve every transition to 12.5 mV.
 
 The table below gives the model's SNDR for the three mismatch samples at each
-corner, from the CI run of commit c82a43a.
+corner, from the CI run of commit 65e98bd.
 
 .. list-table::
    :header-rows: 1
@@ -330,11 +343,11 @@ corner, from the CI run of commit c82a43a.
    * - Corner
      - SNDR, lowest and highest of 3 samples (dB)
    * - tt
-     - 23.81 to 24.05
+     - 23.88 to 24.09
    * - ss
-     - 23.75 to 24.03
+     - 23.68 to 24.17
    * - ff
-     - 23.96 to 24.06
+     - 23.64 to 24.14
 
 At tt the agreement bench found one transition that differs, at code 9, by
 0.25 LSB (12.5 mV), the resolution of its two interleaved staircases (CI
@@ -394,11 +407,12 @@ derate (CI run of commit c82a43a; design notes, sections 28 and 32).
 ==========
 
 Each ngspice run uses one thread. The table gives the wall time of every run
-in the CI run of commit c82a43a, from the first to the last file in its run
+in the CI run of commit 65e98bd, from the first to the last file in its run
 folder, while the runs shared the 8 cores (more than eight processes while
-the agreement bench ran), so a run's CPU time is at most its wall time. The agreement bench runs five processes at once (four staircase
-halves and the block runs). The planted faults run side by side after the
-rows, with about two cores each.
+the agreement bench ran), so a run's CPU time is at most its wall time. The
+agreement bench runs five processes at once (four staircase halves and the
+block runs). The planted faults run side by side after the rows, with about
+two cores each.
 
 .. list-table::
    :header-rows: 1
@@ -409,52 +423,52 @@ rows, with about two cores each.
      - Total (min)
    * - staircase, whole converter with the encoder in d_cosim, 20 ps
      - 3
-     - 12.7 to 13.7
-     - 39.7
+     - 16.3 to 20.6
+     - 56.4
    * - staircase400, stretch, 10 ps
      - 1
-     - 17.0
-     - 17.0
+     - 22.6
+     - 22.6
    * - agreement, four staircase halves and the block runs at once (about five cores)
      - 1
-     - 10.6
-     - 10.6
+     - 14.2
+     - 14.2
    * - model, block runs and the model
      - 9
-     - 3.6 to 5.5
-     - 38.4
+     - 5.0 to 6.8
+     - 50.4
    * - trim
      - 12
-     - 1.7 to 2.0
-     - 23.1
+     - 2.2 to 2.9
+     - 30.7
    * - flow, sky130hd at two corners
      - 1
-     - 2.7
-     - 2.7
+     - 2.8
+     - 2.8
    * - history
      - 3
-     - 9.5 to 9.8
-     - 29.0
+     - 14.7 to 16.1
+     - 46.9
    * - sequence, 20 ps
      - 3
-     - 5.3 to 6.2
-     - 17.2
+     - 6.6 to 6.9
+     - 20.1
    * - deadline
      - 12
-     - 1.3 to 1.6
-     - 17.1
+     - 1.5 to 2.0
+     - 19.4
    * - range_decision
      - 4
-     - 1.4
-     - 5.5
+     - 1.7 to 1.8
+     - 6.8
    * - offset
      - 30
      - 0.1 to 0.2
-     - 3.8
+     - 4.4
    * - decision
      - 2
-     - 0.3
-     - 0.6
+     - 0.4 to 0.5
+     - 0.9
    * - logic
      - 1
      - 0.3
@@ -465,28 +479,34 @@ rows, with about two cores each.
      - 0.0
    * - planted fault deadline_polarity, the deadline bench again
      - 12
-     - 1.2 to 1.4
-     - 16.1
+     - 1.5 to 1.8
+     - 19.4
    * - planted fault ladder_segment_length, the sequence bench again
      - 3
-     - 3.5 to 4.3
-     - 12.1
+     - 4.6 to 5.0
+     - 14.3
    * - planted fault range_flag_early, the logic bench again
      - 1
      - 0.2
      - 0.2
    * - core_slice configuration: DRC, LVS, extraction, decision, layout fault
      - 1
-     - 0.3
-     - 0.3
+     - 0.5
+     - 0.5
    * - Sum
      -
      -
-     - 233
+     - 310
 
-The whole .ci/run took 39.5 minutes of wall time on 8 cores: 0.9 minutes to
-install, build and run the unit tests, 0.4 for the core_slice configuration,
-30.0 (1801 s) for the converter's rows and 8.2 (491 s) for its three planted
-faults, with no other run on the machine. The CI run of commit fb02d68, before
-the cuts of design notes, section 35, took 55 minutes (36.6 for the rows and
-16.7 for the faults).
+The whole .ci/run took 51.3 minutes of wall time on 8 cores, 39.4 (2364 s)
+of them for the converter's rows and 9.8 (586 s) for its three planted
+faults, with no other run on the machine; that is over the 45 minutes that
+the issue on the cycle asks for. In this run the history bench started
+about 19 minutes into the rows, after the benches of the rows listed before
+its own. Against the CI run of commit c82a43a (39.5 minutes) the history
+bench grew from 9.5 to 9.8 minutes a run to 14.7 to 16.1, since it gained
+its bisection for the sample on the range threshold, and the staircase and
+model runs took about a third longer; why they did was not examined. While the long
+benches ran together the machine had less than 1 GB of its 23 GB free, and in
+the CI run of commit 304fd63 the kernel killed the history bench at tt for
+lack of memory.

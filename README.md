@@ -28,7 +28,7 @@ reduced strings never reaches their taps.
 
 ## 2 Results
 
-The figures below come from the clean-clone CI run of commit 13935bb on 2026-12-24 (`signoff run` on both configurations:
+The figures below come from the clean-clone CI run of commit 65e98bd on 2026-12-24 (`signoff run` on both configurations:
 SIGNOFF PASS for core_slice, SIGNOFF OPEN for cuarta_flash, whose only failing items are the three cycle rows in the
 pending list; the three planted faults were each caught). Every converter row simulates the drawn core slice's
 extracted netlist (Magic, capacitance only) in all fifteen places, with the schematics of the other blocks; signoff's
@@ -66,7 +66,9 @@ and the datasheet describes the macro.
 | Staircase at 400 MS/s (stretch) | 0 | 8 steps, missed | tt | extracted slice |
 
 The three cycle rows, sample memory, range threshold in the converter and ladder settling, are left to the redesign of
-the conversion cycle, whose first design runs are in the design notes, section 37.
+the conversion cycle. Its self-timed core latch clock (design notes, sections 37 and 38) met ladder settling at ss and ff
+in the CI run of commit 304fd63, but broke the staircase at tt, the trimmed range thresholds at ff and the deadline row,
+so it was reverted and stays on branch cycle.
 
 ![Staircase at tt](doc/staircase_tt.png)
 
