@@ -1318,3 +1318,15 @@ range shift at ff grew to 66.6 mV, not yet examined. What is left before
 the branch can return: the range latch clock back on ck6 or the trim range
 widened, the range shift at ff traced, the model's latch window measured
 from the edge, and the history bench's memory at tt.
+
+A likely cause of the range shift, not yet checked by a run: on branch cycle
+the range latches stay decided from ck6 through the falling edge to ck2 of
+the next cycle, so they are still decided while the range preamplifiers
+auto-zero and sample, and their reset at ck2 comes after the sampling
+instant, 0.3 ns before the next range latch clock. Both the decided latch's
+gate load and its reset kick on outp and outn depend on the previous
+decision. A range path probe at tt (design run, 2026-12-24, schematic
+phase generator, trim code 8) chose the reduced ladder for +-337.5 mV and
+the full one for +-362.5 mV, as its untrimmed threshold of about 341 mV
+asks, so the range path alone did not show the converter's wrong range at
+tt.
