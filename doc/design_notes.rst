@@ -1319,7 +1319,43 @@ the branch can return: the range latch clock back on ck6 or the trim range
 widened, the range shift at ff traced, the model's latch window measured
 from the edge, and the history bench's memory at tt.
 
-A likely cause of the range shift, not yet checked by a run: on branch cycle
+A range path probe at ff (design runs, 2026-12-24, schematic phase
+generator and range comparators, trim code 8) read the positive range
+preamplifier's differential output 20 ps before the range latch clock, for
+inputs of 0, +787.5, +375, -787.5, +375, +787.5 and +375 mV:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase generator
+     - Range latch clock (ns)
+     - 0 mV
+     - +787.5 mV
+     - -787.5 mV
+     - +375 mV, after +787.5 / after -787.5 mV
+   * - main (commit 65e98bd)
+     - 0.65
+     - -696 mV
+     - +777 mV
+     - -846 mV
+     - +104.1 / +103.8 mV
+   * - branch cycle (commit 4f3db53)
+     - 0.59
+     - -215 mV
+     - +192 mV
+     - -401 mV
+     - -58.5 / -57.5 mV
+
+So on branch cycle the preamplifier output at the range latch clock is a
+third to a half of main's, and at +375 mV it has the other sign: the range
+latches, wider there (12 um tail, 6/0.15 um inputs), reset only from ck2, and
+their reset kicks outp and outn 0.3 ns (at ff) before they fire again, where
+on main they reset from the falling edge. That moves the untrimmed
+thresholds and slows decisions near them, which matches the trim failure at
+ff and the wrong ranges at tt. The previous sample's sign changed the output
+by only 1 mV in the range path alone.
+
+A further candidate for the range shift in the converter, not yet checked by a run: on branch cycle
 the range latches stay decided from ck6 through the falling edge to ck2 of
 the next cycle, so they are still decided while the range preamplifiers
 auto-zero and sample, and their reset at ck2 comes after the sampling
@@ -1329,4 +1365,5 @@ decision. A range path probe at tt (design run, 2026-12-24, schematic
 phase generator, trim code 8) chose the reduced ladder for +-337.5 mV and
 the full one for +-362.5 mV, as its untrimmed threshold of about 341 mV
 asks, so the range path alone did not show the converter's wrong range at
-tt.
+tt. The range latches therefore need to reset long before they fire again,
+which brings back a hold of the selection that outlasts them, as on main.
