@@ -1,6 +1,6 @@
-===============================
+================================
 Cuarta-flash verification record
-===============================
+================================
 
 1 Runs
 ======
