@@ -1367,3 +1367,47 @@ the full one for +-362.5 mV, as its untrimmed threshold of about 341 mV
 asks, so the range path alone did not show the converter's wrong range at
 tt. The range latches therefore need to reset long before they fire again,
 which brings back a hold of the selection that outlasts them, as on main.
+
+Branch cycle after the revert
+-----------------------------
+
+Commits 430d71b, 55d0715 and aff27b7 on branch cycle, after the revert,
+change the phase generator: the range latches fire at ck6 and reset from two stages after the
+falling edge, as on main; the ladder requests last to the falling edge and
+each ladder line then holds itself, through an OAI gate and a local
+inverter, until the selection window shuts at the next rising edge; the
+trigger of the core latch clock keeps its own reset window from ck2 to ck6;
+the true lines are driven by 5/10 um inverters again. A first cut held the
+lines through the loaded phf and phr, which fell too slowly for the hold to
+clear in the window, so both lines stayed on (range path probe at tt).
+The model's parameter runs look for the core latch clock from the sampling
+instant on, with tests (commit 4f3db53).
+
+Design runs of 2026-12-24 on that branch, extracted slice. The trim and
+range_decision runs were made at commit 430d71b, whose lines could both stay
+on, the staircase, sequence and history runs at commit 55d0715 and the
+deadline run at commit aff27b7:
+
+- range path probe at ff (commit 430d71b): the range preamplifier's output before the latch
+  clock was +25.7 mV at +375 mV and +409 mV at full scale (main: +104 and
+  +777 mV; the branch before: -58.5 and +192 mV), the same after either
+  sign of the previous sample; at tt +15 and +437 mV.
+- trim at ff: thresholds 375.75 to 385.38 mV, met (limit 355 to 395 mV).
+- range_decision: -0.211 ns at tt, -0.275 ns at ss and -0.178 ns at ff, met.
+- deadline at tt: 0 wrong selections in all four samples, met.
+- sequence (range_jump) at tt: 0, met.
+- staircase at tt: still 2 bad steps, the same four inputs (-362.5, -337.5,
+  +337.5 and +362.5 mV) in full range; power 15.18 mW.
+- history at ss: memory 15.62 mV (deadline case; 5.81 and 5.12 mV away from
+  it), range shift 28.87 mV (deadline case; 6.95 / 7.75 mV full and 2.08 /
+  3.75 mV reduced), ladder error 4.70 mV, met; deadline case window 0.91 ns
+  and track phase 1.01 ns.
+- history at ff: memory 3.60 mV, range shift 23 to 52 mV in every case,
+  ladder error 1.64 mV.
+
+So the range comparators' thresholds inside the converter still move by
+tens of millivolts against the range path alone, and at tt by more than
+the 37.5 mV between the staircase's nearest steps and the threshold; on
+main the range shift is 7.1 mV at tt and 12.8 mV at ff. The cause is not yet
+found. The branch is not merged.
+
