@@ -198,7 +198,8 @@ the extracted slice, in the CI run of commit 65e98bd.
      - 0.16 ns
      - tt
      - model bench, schematic range comparator, CI run
-   * - Core latch decision at 5 mV overdrive
+   * - Core latch decision at +-5 mV about zero on the decision bench
+       (slice alone, after a full-scale sample of the other sign)
      - 0.93 ns
      - ss, 1.71 V, 125 C
      - decision bench, extracted slice, core_slice configuration
@@ -213,6 +214,8 @@ stopped and finds no unknown output in either case. The first code after the
 release of rst_n that belongs to a sample is the one after the fourth rising
 edge. rst_n is not timed against clk, so the first code after a release can
 be spoiled, and every later one is correct because no state is held.
+After the supply rises, the first conversions are wrong while the bias
+settles, whatever rst_n does.
 
 4 Range technique and trim
 ==========================
@@ -222,7 +225,9 @@ slices and a StrongARM latch sized for the short range path. They compare the
 input with taps of a 4 kohm range string of their own, with a 4 pF reservoir
 at each tap, so the charge that the core plates draw from the full and
 reduced strings does not reach them. Each comparator has a 4-bit capacitive
-trim of 9.375 mV a code (offset binary, code 8 adds nothing).
+trim (offset binary, code 8 adds nothing). The capacitor ratio gives 9.375 mV
+a code. The threshold moves by less than that in the circuit, so the trim
+procedure measures each code's threshold rather than computing it.
 
 The trim procedure (tools/trim.py) measures each comparator's threshold on a
 ramp bench at 27 C and 1.8 V, first untrimmed and then at the codes around the

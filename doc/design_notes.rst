@@ -80,7 +80,8 @@ closed. Together this put the untrimmed threshold about 30 mV low, so the trim
 needed its last code. The range comparators now hold on full-string taps that
 no core comparator uses (G_9, G_22 and G_28) with 4 pF reservoirs, the range
 latch fires about 0.45 ns after the hold switches close, and the trim units
-switch between G_22 and G_28. The trim step is therefore 9.4 mV, and code 8
+switch between G_22 and G_28. Their capacitor ratio gives 9.4 mV a code
+(the circuit's threshold moves by less; datasheet, section 4), and code 8
 gives 370 mV at tt before trim.
 
 9 Timeout delay at the cold corner

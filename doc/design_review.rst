@@ -246,8 +246,15 @@ the cycle and is taken up with it.
      - none needed.
    * - T6
      - The plan gave the range trim as 6.25 mV a code on W_26, while the
-       circuit uses R_28 at 9.375 mV a code.
+       circuit uses R_28, whose capacitor ratio gives 9.375 mV a code.
      - minor
      - None in the circuit; the trim procedure measures each code's
        threshold rather than predicting it.
      - trim bench.
+   * - D1
+     - The documents gave the capacitor ratio's trim step as measured, the
+       encoder's input budget as the macro's arrival and the decision bench's
+       input as 5 mV overdrive, and left out bias settling after power-up.
+     - minor
+     - Reworded.
+     - none needed.

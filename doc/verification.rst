@@ -79,7 +79,8 @@ and are left to the cycle's redesign (design notes, sections 37 and 38).
    * - decision_time, both configurations
      - 1.5 ns
      - 0.929 ns
-     - ss, 125 C (0.852 ns at -40 C)
+     - ss, 125 C (0.852 ns at -40 C), +-5 mV about zero on the decision
+       bench (slice alone, after a full-scale sample of the other sign)
    * - offset_sigma
      - 8 mV
      - 4.74 mV

@@ -23,8 +23,10 @@ set_load 0.02 [all_outputs]
 
 # Port budgets
 # Delays count from the mean clock arrival at the registers once the tree
-# is built. Inputs take 70 % of the period, as the core decisions do at ss
-# and 250 MS/s (2.75 ns of 4 ns), and outputs 32 %.
+# is built. Inputs take 70 % of the period and outputs 32 %. The input
+# budget is not the macro's own arrival. At ss and 250 MS/s the core latch
+# clock comes 2.80 ns after the rising edge, and a decision takes up to
+# 0.93 ns more (datasheet, section 3).
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 

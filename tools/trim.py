@@ -22,7 +22,7 @@ EDGE_NS = 0.1
 COMMON_MV = 900.0
 
 TARGET_MV = 375.0
-STEP_MV = 9.375
+STEP_MV = 9.375      # the capacitor ratio's step; the circuit's is smaller, so it only picks codes to measure
 NO_TRIM = 8
 CODES = range(16)
 

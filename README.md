@@ -44,7 +44,7 @@ and the datasheet describes the macro.
 | Largest code error, reduced range | 1.0 LSB | 0.75 LSB | tt, ss, ff | extracted slice |
 | Largest code error, full range, in reduced LSBs | 1.5 LSB | 1.25 LSB | tt, ss, ff | extracted slice |
 | Power at 250 MS/s, both ladders included | 20 mW | 14.50 mW | tt | extracted slice |
-| Core decision time at 5 mV overdrive | 1.5 ns | 0.93 ns | ss at 1.71 V, 125 C (0.85 ns at -40 C) | extracted slice (both configurations) |
+| Core decision time at ±5 mV about zero on the decision bench (slice alone, after a full-scale sample of the other sign) | 1.5 ns | 0.93 ns | ss at 1.71 V, 125 C (0.85 ns at -40 C) | extracted slice (both configurations) |
 | Core input-referred offset sigma, untrimmed | 8 mV | 4.74 mV | tt, 30 samples | extracted slice |
 | Range thresholds after trim | 355 to 395 mV | 365.6 to 385.3 mV | tt, ss, ff, 4 samples | extracted slice |
 | SNDR, 0.7 Vpp sine at 124.3 MHz | 22 dB | 23.64 dB | tt, ss, ff, 3 samples | model |
