@@ -1115,9 +1115,10 @@ far slice's switch gates.
 Branch cycle completes the phase generator of note 37 and widens the slice
 latch's reset switches. It was merged in commit 304fd63 and the merge was
 reverted in commit db19ce7 after the CI run below, so the converter's
-circuits are again those of commit 13935bb; the work stays on branch cycle
-(a later merge has to revert the revert first). Every run below was
-made on 2026-12-24 with the extracted slice in all fifteen places, at ss
+circuits are again those of commit 13935bb. The branch as merged is commit
+7a47505 (a later merge has to revert the revert first); its changes after
+the revert did not land and are described at the end of this section.
+Every run below was made on 2026-12-24 with the extracted slice in all fifteen places, at ss
 (1.71 V, -40 C) unless a corner is named. The probe runs are plain decks
 of seven samples (0, 0, -787.5, +380, -787.5, +375 and +725 mV) run with
 `signoff sim`; they read the far ends of the select lines and of lclk and
@@ -1340,7 +1341,7 @@ inputs of 0, +787.5, +375, -787.5, +375, +787.5 and +375 mV:
      - +777 mV
      - -846 mV
      - +104.1 / +103.8 mV
-   * - branch cycle (commit 4f3db53)
+   * - branch cycle (phase generator of commit 7a47505)
      - 0.59
      - -215 mV
      - +192 mV
@@ -1372,8 +1373,9 @@ which brings back a hold of the selection that outlasts them, as on main.
 Branch cycle after the revert
 -----------------------------
 
-Commits 430d71b, 55d0715 and aff27b7 on branch cycle, after the revert,
-change the phase generator: the range latches fire at ck6 and reset from two stages after the
+Changes on branch cycle after the revert, which did not land on main and
+are described here so that they can be redone, change the phase
+generator: the range latches fire at ck6 and reset from two stages after the
 falling edge, as on main; the ladder requests last to the falling edge and
 each ladder line then holds itself, through an OAI gate and a local
 inverter, until the selection window shuts at the next rising edge; the
@@ -1382,14 +1384,15 @@ the true lines are driven by 5/10 um inverters again. A first cut held the
 lines through the loaded phf and phr, which fell too slowly for the hold to
 clear in the window, so both lines stayed on (range path probe at tt).
 The model's parameter runs look for the core latch clock from the sampling
-instant on, with tests (commit 4f3db53).
+instant on, with tests of a clock at 1.7 ns, one at 2.8 ns and one that
+never rises (the old code fails the new test).
 
 Design runs of 2026-12-24 on that branch, extracted slice. The trim and
-range_decision runs were made at commit 430d71b, whose lines could both stay
-on, the staircase, sequence and history runs at commit 55d0715 and the
-deadline run at commit aff27b7:
+range_decision runs were made on an earlier state of it, whose lines could
+both stay on, the staircase, sequence and history runs on a later one and
+the deadline run on the last:
 
-- range path probe at ff (commit 430d71b): the range preamplifier's output before the latch
+- range path probe at ff (the earlier state): the range preamplifier's output before the latch
   clock was +25.7 mV at +375 mV and +409 mV at full scale (main: +104 and
   +777 mV; the branch before: -58.5 and +192 mV), the same after either
   sign of the previous sample; at tt +15 and +437 mV.

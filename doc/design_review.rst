@@ -202,8 +202,8 @@ the cycle and is taken up with it.
      - Open. A self-timed core latch clock from a replica of a loaded tap, a
        shorter select path and faster track gating in the slice. The slice's
        gating is drawn (design note 36); the phase generator was merged and
-       reverted after its CI run, and stays on branch cycle (design notes 37
-       and 38).
+       reverted after its CI run; the branch as merged is commit 7a47505
+       (design notes 37 and 38).
      - sample_memory, range_in_converter and ladder_settling at tt, ss and
        ff, with the deadline case; the history bench's cycle times.
    * - T1

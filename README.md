@@ -68,7 +68,8 @@ and the datasheet describes the macro.
 The three cycle rows, sample memory, range threshold in the converter and ladder settling, are left to the redesign of
 the conversion cycle. Its self-timed core latch clock (design notes, sections 37 and 38) met ladder settling at ss and ff
 in the CI run of commit 304fd63, but broke the staircase at tt, the trimmed range thresholds at ff and the deadline row,
-so it was reverted and stays on branch cycle.
+so it was reverted. Its merged state is commit 7a47505; its later changes did not land and are described in the
+design notes, section 38.
 
 ![Staircase at tt](doc/staircase_tt.png)
 
